@@ -1,0 +1,45 @@
+# CRAV make targets
+PYTHON ?= python3
+CORNER ?= tt
+VDD ?=
+T ?=
+VTUNE ?=
+K12 ?= 0.40
+K13 ?= 0.30
+K23 ?= 0.25
+RUN = $(PYTHON) -m crav.run
+
+.PHONY: all rtl tank tune pn count core-pex sta test signoff clean
+
+all: rtl
+
+rtl: build/rtl/crav_counter.vvp
+
+build/rtl/crav_counter.vvp: rtl/crav_counter.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+tank:
+	$(PYTHON) -m crav.tank --k12 $(K12) --k13 $(K13) --k23 $(K23)
+
+tune:
+	$(RUN) tune --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)"
+	$(PYTHON) -m crav.plot tune build/make/tune
+
+pn:
+	$(RUN) pn --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(VTUNE)"
+
+count: rtl
+	$(RUN) top --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(or $(VTUNE),0.6)"
+
+core-pex sta:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run signoff/crav.toml
+
+clean:
+	rm -rf build

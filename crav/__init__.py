@@ -1,0 +1,1 @@
+"""CRAV design scripts: tank modes, measurements and the make front end."""
