@@ -1,0 +1,437 @@
+"""Phase-noise estimate at 1 MHz offset from the impulse sensitivity, device noise at sampled bias and tank loss.
+
+ngspice has no periodic noise analysis, so the figure is an estimate. The
+impulse sensitivity h(phi) = dphi/dq comes from charge injected across the
+tank at 32 phases of one transient. Device noise is the short-circuit noise
+current of the core, frozen at bias points sampled over one cycle. The tank's
+loss comes from .ac. The VTUNE source resistance and the tail current add
+frequency noise through the tuning gain and the pushing.
+"""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from crav import spice, wave
+
+BOLTZMANN = 1.380649e-23
+OFFSET_HZ = 1e6
+PHASES = 32
+BIAS_POINTS = 16
+SPACING_CYCLES = 12
+SEARCH_STEPS = 6
+TARGET_HZ = 23e9
+FUNDAMENTAL_HZ = (15e9, 35e9)
+
+
+class EstimateError(RuntimeError):
+    pass
+
+
+# closed-form parts
+
+def isf_from_crossings(crossings, injections, charge, period):
+    """Phase of each injection and the phase step per charge that it caused.
+
+    Crossings are rising zero crossings of the tank voltage. For each
+    injection the unperturbed phase is a line fitted to the crossings of
+    the cycles before it, and the step is read on the cycles that follow once
+    the amplitude has settled.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if charge == 0 or period <= 0:
+        raise EstimateError("charge and period must be non-zero")
+    phases, steps = [], []
+    for time in injections:
+        before = crossings[(crossings > time - 4.5 * period) & (crossings < time - 0.2 * period)]
+        after = crossings[(crossings > time + 7 * period) & (crossings < time + 11.5 * period)]
+        if before.size < 3 or after.size < 3:
+            raise EstimateError(f"too few crossings around the injection at {time:.4g} s")
+        slope, offset = np.polyfit(np.arange(before.size), before, 1)
+        last = before[-1]
+        phases.append(2 * np.pi * ((time - last) / slope % 1.0))
+        index = np.round((after - offset) / slope)
+        expected = offset + slope * index
+        steps.append(2 * np.pi * np.mean(expected - after) / slope)
+    return np.array(phases), np.array(steps) / charge
+
+
+def uniform(phases, values, points=PHASES):
+    """Values resampled on an even phase grid, periodic in 2 pi."""
+    order = np.argsort(phases)
+    grid = np.arange(points) * 2 * np.pi / points
+    return grid, np.interp(grid, phases[order], values[order], period=2 * np.pi)
+
+
+def modulated_dbc(sensitivity, white, low, offset=OFFSET_HZ):
+    """Phase noise, in dBc/Hz, of a cyclostationary current noise.
+
+    sensitivity is h(phi) in rad/C on an even grid, white and low the
+    single-sided current densities (A^2/Hz) on the same grid near the carrier
+    and at the offset. The mean of h sqrt(S) takes the low-frequency density,
+    the rest of h^2 S the white one.
+    """
+    h = np.asarray(sensitivity, dtype=float)
+    white = np.asarray(white, dtype=float)
+    low = np.asarray(low, dtype=float)
+    if h.shape != white.shape or h.shape != low.shape or h.size < 4:
+        raise EstimateError("sensitivity and densities need equal grids of four or more points")
+    if np.any(white < 0) or np.any(low < 0):
+        raise EstimateError("a noise density is negative")
+    omega = 2 * np.pi * offset
+    total = (np.mean(h * h * white) - np.mean(h * np.sqrt(white)) ** 2
+             + np.mean(h * np.sqrt(low)) ** 2)
+    return to_dbc(total / (2 * omega ** 2))
+
+
+def fm_dbc(gain_hz_per_unit, density, offset=OFFSET_HZ):
+    """Phase noise of a frequency modulation by a noise of single-sided density (unit^2/Hz)."""
+    if density < 0:
+        raise EstimateError("a noise density is negative")
+    return to_dbc(gain_hz_per_unit ** 2 * density / (2 * offset ** 2))
+
+
+def to_dbc(ratio):
+    return 10 * math.log10(ratio) if ratio > 0 else -math.inf
+
+
+def total_dbc(parts):
+    return to_dbc(sum(10 ** (part / 10) for part in parts if part > -math.inf))
+
+
+# the circuit
+
+@dataclass
+class Corner:
+    header: str
+    netlist: str
+    vdd: float
+    vcc: float
+    temp: float
+    folder: Path
+
+
+class CravOscillator:
+    """CRAV's oscillator with its buffer, the mixer-input model and the divider held off."""
+
+    plus = "xdut.d_p"
+    minus = "xdut.d_n"
+    bias_nodes = ["xdut.d_p", "xdut.d_n", "xdut.s_p", "xdut.s_n", "xdut.t_p", "xdut.t_n"]
+    iref = 250e-6
+    vtune_range = (0.1, 1.1)
+    vtune_resistance = 50.0
+    tuned = True
+    tail = True
+
+    def __init__(self, corner):
+        self.corner = corner
+        parents = [spice.ROOT / "spice" / "crav.sp", spice.ROOT / "spice" / "crav_divider.sp"]
+        self.includes = "".join(f".include {path}\n" for path in [corner.header, corner.netlist, *parents])
+
+    def circuit(self, vtune, iref=None):
+        iref = self.iref if iref is None else iref
+        return f"""{self.includes}
+Vdd VDD 0 {self.corner.vdd}
+Vdvdd DVDD 0 {self.corner.vdd}
+Vcc VCC 0 {self.corner.vcc}
+Vtune VTUNE_SOURCE 0 {vtune}
+Rtune VTUNE_SOURCE VTUNE {self.vtune_resistance}
+Iref VDD IREF {iref}
+Itest VCC ITEST 0
+Vtest_en TEST_EN 0 0
+Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK crav
+Cclock DIV_CLK 0 5f
+Cmixer_p LO_P MIXER_P 1p
+Rmixer_p MIXER_P 0 1k
+Cmixer_in_p MIXER_P 0 40f
+Cmixer_n LO_N MIXER_N 1p
+Rmixer_n MIXER_N 0 1k
+Cmixer_in_n MIXER_N 0 40f
+.temp {self.corner.temp}
+.options method=gear reltol=1e-4
+"""
+
+    def frozen(self, bias, vtune, ac=False):
+        """The core alone with its tank pins held at one bias point (Vforce_D_P and Vforce_D_N at the drains)."""
+        lines = [self.includes,
+                 f"Vdd VDD 0 {self.corner.vdd}",
+                 f"Vtune VTUNE 0 {vtune}",
+                 f"Iref VDD IREF {self.iref}"]
+        for node in self.bias_nodes:
+            pin = node.split(".")[-1].upper()
+            drive = {"D_P": " ac 0.5", "D_N": " ac -0.5"}.get(pin, "") if ac else ""
+            lines.append(f"Vforce_{pin} {pin} 0 dc {bias[node]:.6f}{drive}")
+        lines += ["Xcore D_P D_N S_P S_N T_P T_N VTUNE IREF VDD 0 crav_core",
+                  f".temp {self.corner.temp}"]
+        return "\n".join(lines) + "\n"
+
+
+# simulations
+
+def transient(oscillator, folder, name, vtune, stop, step, extra="", iref=None, save=None):
+    nodes = save or [oscillator.plus, oscillator.minus]
+    deck = f"""* {name}
+{oscillator.circuit(vtune, iref)}
+Ikick {oscillator.minus} {oscillator.plus} pwl(0 0 5p 1m 10p 0)
+{extra}
+.control
+set num_threads=1
+save {' '.join(f'v({node})' for node in nodes)}
+tran {step} {stop} 0 {step}
+wrdata {name}.dat {' '.join(f'v({node})' for node in nodes)}
+.endc
+.end
+"""
+    spice.run(deck, folder, name)
+    columns = spice.read_table(Path(folder) / f"{name}.dat", len(nodes))
+    return np.array(columns[0]), {node: np.array(column) for node, column in zip(nodes, columns[1:])}
+
+
+def oscillation(oscillator, folder, name, vtune, iref=None, stop=3e-9):
+    time, nodes = transient(oscillator, folder, name, vtune, stop, 0.5e-12, iref=iref)
+    signal = nodes[oscillator.plus] - nodes[oscillator.minus]
+    f = wave.frequency(time, signal, stop - 1e-9, stop)
+    if not FUNDAMENTAL_HZ[0] <= f <= FUNDAMENTAL_HZ[1]:
+        raise EstimateError(f"{name}: oscillation at {f / 1e9:.2f} GHz is off the fundamental")
+    return f
+
+
+def search_vtune(oscillator, folder, target=TARGET_HZ):
+    """VTUNE for the target frequency by regula falsi, with a fixed number of steps."""
+    low, high = oscillator.vtune_range
+    bracket = [(low, oscillation(oscillator, folder, "search_low", low)),
+               (high, oscillation(oscillator, folder, "search_high", high))]
+    bracket.sort(key=lambda point: point[1])
+    (v_below, f_below), (v_above, f_above) = bracket
+    if not f_below <= target <= f_above:
+        raise EstimateError(f"{target / 1e9:g} GHz lies outside {f_below / 1e9:.3f} to {f_above / 1e9:.3f} GHz")
+    best = min(bracket, key=lambda point: abs(point[1] - target))
+    for step in range(SEARCH_STEPS):
+        vtune = v_below + (target - f_below) * (v_above - v_below) / (f_above - f_below)
+        f = oscillation(oscillator, folder, f"search_{step}", vtune)
+        if abs(f - target) < abs(best[1] - target):
+            best = (vtune, f)
+        if abs(f - target) < 1e-3 * target:
+            break
+        if f < target:
+            v_below, f_below = vtune, f
+        else:
+            v_above, f_above = vtune, f
+    if abs(best[1] - target) > 5e-3 * target:
+        raise EstimateError(f"search ended at {best[1] / 1e9:.3f} GHz")
+    return best
+
+
+def tuning_gain(oscillator, folder, vtune, f):
+    delta = 0.05 if vtune + 0.05 <= oscillator.vtune_range[1] else -0.05
+    f_other = oscillation(oscillator, folder, "gain", vtune + delta)
+    return (f_other - f) / delta
+
+
+def pushing(oscillator, folder, vtune):
+    """df/dIREF from two runs at IREF 5% either side."""
+    f_up = oscillation(oscillator, folder, "push_up", vtune, iref=1.05 * oscillator.iref)
+    f_down = oscillation(oscillator, folder, "push_down", vtune, iref=0.95 * oscillator.iref)
+    return (f_up - f_down) / (0.1 * oscillator.iref)
+
+
+def injection_run(oscillator, folder, vtune, f, charge, settle=2.5e-9, width=2e-12):
+    period = 1 / f
+    times = [settle + k * SPACING_CYCLES * period + k * period / PHASES for k in range(PHASES)]
+    peak = 2 * charge / width
+    points = ["0 0"]
+    for time in times:
+        points += [f"{time - width / 2:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + width / 2:.6e} 0"]
+    source = f"Iinject {oscillator.minus} {oscillator.plus} pwl({' '.join(points)})"
+    stop = times[-1] + (SPACING_CYCLES + 1) * period
+    time, nodes = transient(oscillator, folder, "inject", vtune, stop, 0.25e-12, extra=source,
+                            save=oscillator.bias_nodes)
+    return time, nodes, np.array(times), period
+
+
+def bias_samples(time, nodes, start, period, names, points=BIAS_POINTS):
+    """Node voltages at evenly spaced phases of the cycle that starts at start."""
+    samples = []
+    for k in range(points):
+        at = start + k * period / points
+        samples.append({name: float(np.interp(at, time, nodes[name])) for name in names})
+    return samples
+
+
+def frozen_noise(oscillator, folder, samples, vtune, f):
+    """Differential and common-mode short-circuit noise current of the core at each bias point."""
+    results = {"white": [], "low": [], "tail": None}
+    for k, bias in enumerate(samples):
+        deck = f"""* frozen core {k}
+{oscillator.frozen(bias, vtune)}
+Hdiff_p DIFF MID Vforce_D_P 0.5
+Hdiff_n MID 0 Vforce_D_N -0.5
+Hcommon_p COMMON CMID Vforce_D_P 1
+Hcommon_n CMID 0 Vforce_D_N 1
+Vnoise_reference REFERENCE 0 dc 0 ac 1
+Rnoise_reference REFERENCE 0 1
+.control
+set num_threads=1
+op
+noise v(DIFF) Vnoise_reference lin 1 {OFFSET_HZ} {OFFSET_HZ}
+setplot noise1
+let low = onoise_spectrum^2
+print low
+noise v(DIFF) Vnoise_reference lin 1 {f} {f}
+setplot noise2
+let white = onoise_spectrum^2
+print white
+noise v(COMMON) Vnoise_reference lin 1 {OFFSET_HZ} {OFFSET_HZ}
+setplot noise3
+let common = onoise_spectrum^2
+print common
+.endc
+.end
+"""
+        found = spice.values(spice.run(deck, folder, f"frozen_{k}"), ["low", "white", "common"])
+        results["white"].append(found["white"])
+        results["low"].append(found["low"])
+        if k == 0:
+            results["tail"] = found["common"]
+    return results
+
+
+def tank_conductance(oscillator, folder, samples, vtune, f):
+    """Loss conductance across the drains at f: the whole circuit less the core, both at the mean bias."""
+    mean = {name: float(np.mean([sample[name] for sample in samples])) for name in oscillator.bias_nodes}
+    whole = f"""* whole admittance
+{oscillator.circuit(vtune)}
+Iac {oscillator.minus} {oscillator.plus} dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 {f} {f}
+let y = 1 / (v({oscillator.plus}) - v({oscillator.minus}))
+let g_whole = real(y)
+print g_whole
+.endc
+.end
+"""
+    core = f"""* core admittance
+{oscillator.frozen(mean, vtune, ac=True)}
+.control
+set num_threads=1
+ac lin 1 {f} {f}
+let g_core = real(-(i(Vforce_D_P) - i(Vforce_D_N)) / 2)
+print g_core
+.endc
+.end
+"""
+    g_whole = spice.values(spice.run(whole, folder, "tank_whole"), ["g_whole"])["g_whole"]
+    g_core = spice.values(spice.run(core, folder, "tank_core"), ["g_core"])["g_core"]
+    return g_whole - g_core
+
+
+def estimate(oscillator, folder, vtune=None, charge=2e-15):
+    folder = Path(folder)
+    if vtune is None:
+        vtune, f = search_vtune(oscillator, folder)
+    else:
+        f = oscillation(oscillator, folder, "carrier", vtune)
+    gain = tuning_gain(oscillator, folder, vtune, f) if oscillator.tuned else 0.0
+    push = pushing(oscillator, folder, vtune) if oscillator.tail else 0.0
+
+    time, nodes, injections, period = injection_run(oscillator, folder, vtune, f, charge)
+    signal = nodes[oscillator.plus] - nodes[oscillator.minus]
+    crossings = wave.rising_crossings(time, signal)
+    phases, steps = isf_from_crossings(crossings, injections, charge, period)
+    grid, h = uniform(phases, steps)
+
+    first = crossings[(crossings > injections[0] - 3 * period) & (crossings < injections[0] - period)]
+    if first.size == 0:
+        raise EstimateError("no cycle before the first injection")
+    samples = bias_samples(time, nodes, first[0], period, oscillator.bias_nodes)
+    noise = frozen_noise(oscillator, folder, samples, vtune, f)
+    bias_grid = np.arange(BIAS_POINTS) * 2 * np.pi / BIAS_POINTS
+    white = np.interp(grid, bias_grid, noise["white"], period=2 * np.pi)
+    low = np.interp(grid, bias_grid, noise["low"], period=2 * np.pi)
+
+    conductance = tank_conductance(oscillator, folder, samples, vtune, f)
+    if conductance <= 0:
+        raise EstimateError(f"tank loss conductance {conductance:g} S is not positive")
+    temperature = oscillator.corner.temp + 273.15
+    tank_density = 4 * BOLTZMANN * temperature * conductance
+    tank = modulated_dbc(h, np.full_like(h, tank_density), np.full_like(h, tank_density))
+    devices = modulated_dbc(h, white, low)
+    vtune_part = fm_dbc(gain, 4 * BOLTZMANN * temperature * oscillator.vtune_resistance)
+    tail = -math.inf
+    if oscillator.tail:
+        mean_current = tail_mean_current(oscillator, folder, samples, vtune)
+        tail = fm_dbc(push * oscillator.iref, noise["tail"] / mean_current ** 2)
+    amplitude = wave.amplitude(time, signal, injections[0] - 3 * period, injections[0] - period)
+    return {
+        "pn_1mhz_dbc": total_dbc([tank, devices, vtune_part, tail]),
+        "pn_tank_dbc": tank,
+        "pn_devices_dbc": devices,
+        "pn_vtune_dbc": vtune_part,
+        "pn_tail_dbc": tail,
+        "vtune_v": vtune,
+        "f_ghz": f / 1e9,
+        "kvco_ghz_per_v": gain / 1e9,
+        "pushing_ghz_per_ma": push / 1e9 / 1e3,
+        "tank_rp_ohm": 1 / conductance,
+        "amplitude_vpd": amplitude,
+        "isf_rms_v_per_fc": float(np.sqrt(np.mean(h * h))) * 1e-15,
+    }
+
+
+def tail_mean_current(oscillator, folder, samples, vtune):
+    """Mean tail current, the sum of the drain currents at the first bias point."""
+    deck = f"""* tail current
+{oscillator.frozen(samples[0], vtune)}
+.control
+set num_threads=1
+op
+let tail = -(i(Vforce_D_P) + i(Vforce_D_N))
+print tail
+.endc
+.end
+"""
+    current = spice.values(spice.run(deck, folder, "tail"), ["tail"])["tail"]
+    if current <= 0:
+        raise EstimateError(f"tail current {current:g} A is not positive")
+    return current
+
+
+def corner_from_environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_TEMP", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise EstimateError(f"not set: {', '.join(missing)} (run through signoff sim or make pn)")
+    return Corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                  float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]),
+                  float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_DIR"]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="crav.pn")
+    parser.add_argument("--vtune", type=float, default=None)
+    args = parser.parse_args(argv)
+    try:
+        corner = corner_from_environment()
+        vtune = args.vtune
+        if vtune is None and os.environ.get("SIGNOFF_VTUNE"):
+            vtune = float(os.environ["SIGNOFF_VTUNE"])
+        figures = estimate(CravOscillator(corner), corner.folder / "pn", vtune)
+        broken = [name for name, value in figures.items() if not math.isfinite(value)]
+        if broken:
+            raise EstimateError(f"not a finite figure: {', '.join(broken)}")
+    except (EstimateError, spice.SimulationError, wave.WaveformError, ValueError) as error:
+        print(f"crav.pn: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

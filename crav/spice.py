@@ -1,0 +1,76 @@
+"""ngspice runs in a folder of their own, with the kit's compiled device models."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_osdi():
+    folder = Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "ngspice" / "osdi"
+    models = sorted(folder.glob("*.osdi"))
+    if not models:
+        raise SimulationError(f"no compiled models of {KIT} under {folder}")
+    return models
+
+
+def run(deck, folder, name):
+    """Writes deck to folder/name.sp, runs ngspice in batch and returns its output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in kit_osdi()))
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines()
+              if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower()]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit {result.returncode}"
+        raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")
+    return output
+
+
+def values(output, names):
+    """The numbers printed as 'name = number' for each requested name; a missing one is an error."""
+    found = {}
+    for line in output.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"not printed: {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def read_table(path, columns):
+    """Reads a wrdata file of (x, y) pairs into columns of floats; a short or garbled file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing data file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a number row") from None
+        if len(numbers) != 2 * columns:
+            raise SimulationError(f"{path}:{number}: expected {2 * columns} fields, got {len(numbers)}")
+        rows.append(numbers)
+    if len(rows) < 4:
+        raise SimulationError(f"{path}: too few rows ({len(rows)})")
+    table = list(zip(*rows))
+    return [list(table[0])] + [list(table[2 * k + 1]) for k in range(columns)]

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and again later by reading the
+plan and the specification a second time. Each finding below is kept with its
+failing case, its severity, the fix taken and the test or run that covers it.
+Findings R1 to R14 come from the first reading, S1 to S4 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A large primary capacitor (150 fF) shorts the drains at 3f0, so the
+       drains see about 20 Ohm at 3f0 against 700 Ohm at f0 and the third
+       harmonic is never shaped, while the bracket row still passes.
+     - high
+     - The fundamental's capacitance sits on the coupled secondary (C2 with
+       the varactors) and C1 is little more than the parasitics. The modes
+       bench prints z3_ratio at the drains (target 0.2 at typical).
+     - modes bench (z3_ratio), vco bench (v3_over_v1)
+   * - R2
+     - With the capacitance on a coupled secondary, the lower upper mode can
+       peak at the drains above the fundamental's impedance, and the pair can
+       start near 65 GHz.
+     - high
+     - Each upper mode's small-signal growth rate must stay below the
+       fundamental's at every corner and VTUNE. The tune, startup and top
+       benches print no frequency when the oscillation is off the
+       fundamental.
+     - modes bench (growth_ratio, upper_peak_ratio); tune, startup and top
+       decks
+   * - R3
+     - cap_cmim moves 10% at the corners, which moves the upper modes by
+       about 5% either way, more than the original detuning recipe allowed.
+     - high
+     - The bracket keeps 1.5% or more at every corner, with the corner
+       spread budgeted at about 5%.
+     - modes_bracket row at tt, ss_cold and ff_hot
+   * - R4
+     - A capacitance budget that leaves the band 1% high and 9.6% wide loses
+       coverage at ff_hot.
+     - high
+     - A tuning range of 13% or more at typical, centred with the coupled
+       equations, with 2% to spare at each end at every corner.
+     - coverage_low and coverage_high rows
+   * - R5
+     - A one-off start-up kick dies within 0.2 ns while the tail is still
+       biasing, so start-up rests on numerical rounding.
+     - high
+     - A seeded noise current of density 4kT/Rp across the tank for the
+       whole run, IREF of 250 uA and a tail L of 0.3 um or less. The startup
+       bench prints t_bias_ns.
+     - startup row and t_bias_ns; benches/tank_noise.inc
+   * - R6
+     - REF_CLK and the divided clock timed as related leave 0.1 ns windows,
+       and setup fails at the slow corner.
+     - high
+     - Asynchronous clock groups with a datapath-only maximum delay on each
+       crossing.
+     - sta_setup row (the flow is not built yet, listed in signoff/pending)
+   * - R7
+     - The divider's input network always hangs on the LO, but the
+       oscillator benches left it out.
+     - medium
+     - The vco, tune, modes and pn benches carry the whole divider with
+       TEST_EN low.
+     - vco, tune, modes and pn benches, which instantiate the top level
+   * - R8
+     - The divider bench drove only 0.3 Vppd, while the buffer delivers up to
+       about 2 Vppd.
+     - medium
+     - The divider bench runs both drives. vce_max_v is the larger and ratio
+       the worse of the two.
+     - divider_vce and divider_mismatch rows
+   * - R9
+     - Followers in front of data pairs leave the off transistor at about
+       2 Vbe collector-emitter.
+     - medium
+     - Data pairs take the previous latch's collectors directly, and
+       followers drive clock inputs only.
+     - divider_vce row
+   * - R10
+     - Resistor follower sinks and fixed bias strings draw several mA from
+       VCC with the test path off.
+     - medium
+     - Every sink is an sg13_hv_nmos mirrored from ITEST and every bias
+       string is switched by TEST_EN.
+     - power bench (vcc_off_ua)
+   * - R11
+     - Lossy .ac peaks sit up to 1% from the lossless roots, and with every K
+       at zero two modes do not show at the primary.
+     - medium
+     - The comparison .ac uses coils at Q of 100 or more, drives each branch
+       in turn and reads each mode where its peak is largest.
+     - make tank and tests/test_tank.py
+   * - R12
+     - From START to DONE takes up to 62 ns, so a fixed 70 ns run can end
+       before DONE.
+     - medium
+     - The top bench runs until DONE.
+     - count and function_typ rows
+   * - R13
+     - A 1 kOhm VTUNE source alone gives about -100 dBc/Hz at 1 MHz.
+     - medium
+     - Every bench drives VTUNE through 50 Ohm, and the pn estimate counts
+       that resistor.
+     - every deck; pn bench
+   * - R14
+     - A series resistor alone gives Q 45 at 69 GHz and flatters the
+       harmonic.
+     - medium
+     - Each coil has a series resistor of w0 L / 20 and a parallel resistor
+       of 60 w0 L, so Q is 15 at both 23 and 69 GHz.
+     - spice/crav_tank.sp; make tank prints Q at f0 and 3f0

@@ -1,0 +1,130 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from crav import pn, spice
+
+CASES = Path(__file__).parent / "cases"
+L, C, R, G, VS = 400e-12, 120e-15, 500.0, 4e-3, 0.2
+
+
+class TanhOscillator:
+    """A noiseless tanh conductance across an RLC tank: only the tank's resistor makes noise."""
+
+    plus, minus = "p", "n"
+    bias_nodes = ["p", "n"]
+    iref = 0.0
+    vtune_range = (0.1, 1.1)
+    vtune_resistance = 0.0
+    tuned = False
+    tail = False
+
+    def __init__(self, folder, r=R):
+        self.corner = pn.Corner("", "", 1.2, 2.5, 27.0, Path(folder))
+        self.params = f".param l={L} c={C} r={r} g={G} vs={VS}\n.include {CASES / 'pn_tanh_tank.sp'}\n"
+
+    def circuit(self, vtune, iref=None):
+        return self.params + ".options method=gear reltol=1e-4\n"
+
+    def frozen(self, bias, vtune, ac=False):
+        drive = (" ac 0.5", " ac -0.5") if ac else ("", "")
+        return (f".param l={L} c={C} r={R} g={G} vs={VS}\n"
+                f"Vforce_D_P P 0 dc {bias['p']:.6f}{drive[0]}\n"
+                f"Vforce_D_N N 0 dc {bias['n']:.6f}{drive[1]}\n"
+                f"B_negative P N I = {-G * VS} * tanh(V(P, N) / {VS})\n")
+
+
+def closed_form_dbc(amplitude, r=R):
+    """kT R w0^2 / (V0^2 Q^2 dw^2) for a tank whose only noise is its resistor."""
+    kt = pn.BOLTZMANN * 300.15
+    return 10 * math.log10(kt / (r * C ** 2 * amplitude ** 2 * (2 * math.pi * pn.OFFSET_HZ) ** 2))
+
+
+@pytest.fixture(scope="module")
+def tanh_estimate(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pn_tanh")
+    return pn.estimate(TanhOscillator(folder), folder, vtune=0.6)
+
+
+def test_tanh_tank_matches_closed_form(tanh_estimate):
+    expected = closed_form_dbc(tanh_estimate["amplitude_vpd"])
+    assert tanh_estimate["f_ghz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(L * C)) / 1e9, rel=0.02)
+    assert tanh_estimate["tank_rp_ohm"] == pytest.approx(R, rel=0.02)
+    assert tanh_estimate["pn_1mhz_dbc"] == pytest.approx(expected, abs=1.0)
+
+
+def test_isf_of_a_sine_tank(tanh_estimate):
+    # an ideal LC tank has h = sin(phi) / (C V0), whose rms is 1 / (sqrt(2) C V0)
+    expected = 1 / (math.sqrt(2) * C * tanh_estimate["amplitude_vpd"]) * 1e-15
+    assert tanh_estimate["isf_rms_v_per_fc"] == pytest.approx(expected, rel=0.1)
+
+
+def test_modulated_noise_of_a_known_isf():
+    phases = np.arange(32) * 2 * np.pi / 32
+    h = np.sin(phases) / 1e-13
+    white = np.full(32, 1e-23)
+    expected = 10 * math.log10(0.5 * 1e26 * 1e-23 / (2 * (2 * math.pi * 1e6) ** 2))
+    assert pn.modulated_dbc(h, white, white) == pytest.approx(expected, abs=1e-6)
+    # a 100 times larger low-frequency density acts only through the mean of h, here zero
+    assert pn.modulated_dbc(h, white, 100 * white) == pytest.approx(expected, abs=1e-6)
+    # with an offset in h it shows, and doubling the density adds 3 dB
+    offset = h + 5e12
+    plain = pn.modulated_dbc(offset, white, white)
+    assert pn.modulated_dbc(offset, white, 100 * white) > plain + 3
+    assert pn.modulated_dbc(offset, 2 * white, 2 * white) == pytest.approx(plain + 3.0103, abs=1e-3)
+
+
+def test_fm_noise_of_one_kilohm_on_vtune():
+    # 4 GHz/V with 1 kOhm at 300 K: about -99 dBc/Hz at 1 MHz
+    density = 4 * pn.BOLTZMANN * 300 * 1e3
+    assert pn.fm_dbc(4e9, density) == pytest.approx(-98.8, abs=0.1)
+    assert pn.fm_dbc(8e9, density) == pytest.approx(-98.8 + 6.02, abs=0.1)
+
+
+def test_total_adds_powers():
+    assert pn.total_dbc([-100.0, -100.0]) == pytest.approx(-96.99, abs=0.01)
+    assert pn.total_dbc([-100.0, -math.inf]) == pytest.approx(-100.0)
+
+
+def test_isf_reads_advance_and_delay():
+    period = 1.0
+    crossings = np.arange(0, 40) * period
+    # a step of +0.1 period after t = 10.3 advances every later crossing
+    advanced = np.where(crossings > 10.3, crossings - 0.1, crossings)
+    phases, per_charge = pn.isf_from_crossings(advanced, [10.3], 2.0, period)
+    assert phases[0] == pytest.approx(2 * np.pi * 0.3)
+    assert per_charge[0] == pytest.approx(2 * np.pi * 0.1 / 2.0)
+    delayed = np.where(crossings > 10.3, crossings + 0.1, crossings)
+    assert pn.isf_from_crossings(delayed, [10.3], 2.0, period)[1][0] == pytest.approx(-2 * np.pi * 0.1 / 2.0)
+
+
+@pytest.mark.parametrize("h, white, low", [
+    (np.ones(8), np.ones(7), np.ones(8)),
+    (np.ones(8), -np.ones(8), np.ones(8)),
+    (np.ones(2), np.ones(2), np.ones(2)),
+])
+def test_garbled_parts_fail(h, white, low):
+    with pytest.raises(pn.EstimateError):
+        pn.modulated_dbc(h, white, low)
+
+
+def test_missing_crossings_fail():
+    with pytest.raises(pn.EstimateError):
+        pn.isf_from_crossings([0.0, 1.0, 2.0], [1.5], 1e-15, 1.0)
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]:
+        monkeypatch.delenv(name, raising=False)
+    assert pn.main([]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_garbled_simulation_output_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.values("vtune = 0.6\nwhite = abc\n", ["vtune", "white"])
+    (tmp_path / "bad.dat").write_text("0 1 2\n1 2 3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "bad.dat", 1)
