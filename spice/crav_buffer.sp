@@ -3,7 +3,7 @@
 .param w0={2*3.14159265*23e9} lb=500p cload_w=6u
 
 * input coupling
-* 60 fF against about 30 fF of gate keeps two thirds of the drain swing on the gate
+* 30 fF against about 20 fF of gate passes some 60% of the drain swing
 Xcin_p IN_P G_P cap_cmim w=4.4u l=4.4u
 Xcin_n IN_N G_N cap_cmim w=4.4u l=4.4u
 

@@ -1,0 +1,71 @@
+# CRAV
+
+CRAV is a 23 GHz LC voltage-controlled oscillator, delivered as an analog hard
+macro for a 21 to 24 GHz radar transceiver on IHP SG13G2. A cross-coupled
+sg13_lv nMOS pair drives a sixth-order tank of three magnetically coupled
+coils, whose two upper modes lie just below and above three times the
+carrier. The tank shows a useful impedance at the third harmonic across the
+whole tuning range without switched capacitors. A common-source buffer drives
+the LO into the mixer. In test mode an npn13G2 divide-by-64, a CML-to-CMOS
+converter and a 16-bit counter turn the frequency into a code, so a slow
+production tester can read it.
+
+```
+ VDD --centre taps--+
+                    |
+ VTUNE --> [crav_tank + crav_core] --drains--> [crav_buffer] --LO_P/LO_N--> mixer
+ IREF  -->  pair, tail, varactors, C1 C2 C3          |
+                                                     | cap_cmim coupling
+ ITEST, TEST_EN, VCC -----------------> [crav_divider /64] --CML--> [crav_c2c] --+
+                                                                                |
+ REF_CLK, RST_N, START, WSEL[3:0] --> [crav_counter] <-------- DIV_CLK ---------+
+                                       --> DONE, COUNT[15:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+Two commands set everything up and run it, from a clone of this repository:
+
+| Command | What it does |
+|---|---|
+| `make count CORNER=tt VTUNE=0.6` | the main job: the whole circuit on transistors in test mode, printing the counter's code beside the count expected from the frequency measured on the same waveform |
+| `make test` | the tests: pytest, then `signoff run signoff/crav.toml` |
+
+Each installs the Python packages it needs (numpy, scipy, matplotlib, pytest)
+and builds the counter for Icarus first. CI runs `.ci/run`, which also
+installs the system packages and prints `signoff/pending`.
+
+The project needs these tools on the machine: `signoff` (the sign-off
+command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, GNU
+make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
+on the pending list, `signoff/pending`, which names each figure not yet met and
+each part not yet built.
+
+Other targets:
+
+| Target | Job |
+|---|---|
+| `make tank K12=0.40 K13=0.30 K23=0.25` | the tank's three differential modes from a closed-form cubic, numpy.roots and an ngspice .ac, failing past 0.5% disagreement |
+| `make tune CORNER=ss VDD=1.08 T=-40` | frequency and amplitude over VTUNE 0.1 to 1.1 V, with a plot in build/make/tune/tune.png |
+| `make pn CORNER=tt VTUNE=0.6` | the phase-noise estimate at 1 MHz and its parts (without VTUNE, a search for 23 GHz) |
+| `make core-pex`, `make sta` | the drawn core and the test logic's flow, not built yet |
+
+An unknown corner, a VTUNE outside 0.1 to 1.1 V or a missing kit stops a
+target with a message and a non-zero exit.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| spice/ | one block a file: crav_tank, crav_core, crav_buffer, crav_latch, crav_divider, crav_c2c, and the top level crav |
+| rtl/ | crav_counter.sv, the window and counter |
+| benches/ | ngspice decks, one for each bench of signoff/crav.toml |
+| crav/ | Python: the make front end, the tank modes, the modes post-processing, the phase-noise estimate, waveform measurements |
+| tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table and the design failures met so far |
