@@ -128,3 +128,40 @@ def test_garbled_simulation_output_fails(tmp_path):
     (tmp_path / "bad.dat").write_text("0 1 2\n1 2 3\n")
     with pytest.raises(spice.SimulationError):
         spice.read_table(tmp_path / "bad.dat", 1)
+
+
+class PushedTanhOscillator(TanhOscillator):
+    """The tanh oscillator with a tank capacitance set by IREF and a resistive tail current.
+
+    C = C0 (1 + IREF / 1 mA) gives df/dIREF = -f / 2 / (1 mA + IREF) near the
+    bias, and the tail, two resistors from the drains to -1 V, gives a
+    relative current noise density of 2 kT Rt.
+    """
+
+    iref = 100e-6
+    tail = True
+    tail_resistance = 2e3
+
+    def circuit(self, vtune, iref=None):
+        iref = self.iref if iref is None else iref
+        capacitance = C * (1 + iref / 1e-3)
+        return (f".param l={L} c={capacitance} r={R} g={G} vs={VS}\n.include {CASES / 'pn_tanh_tank.sp'}\n"
+                ".options method=gear reltol=1e-4\n")
+
+    def frozen(self, bias, vtune, ac=False):
+        rt = self.tail_resistance
+        return super().frozen(bias, vtune, ac) + (
+            f"Rtail_p P TAIL {rt}\nRtail_n N TAIL {rt}\nVtail TAIL 0 -1\n")
+
+
+def test_tail_noise_through_known_pushing(tmp_path):
+    oscillator = PushedTanhOscillator(tmp_path)
+    push = pn.pushing(oscillator, tmp_path, 0.6)
+    f = pn.oscillation(oscillator, tmp_path, "carrier", 0.6)
+    assert push == pytest.approx(-f / 2 / (1e-3 + oscillator.iref), rel=0.05)
+
+    figures = pn.estimate(oscillator, tmp_path, vtune=0.6)
+    relative_density = 2 * pn.BOLTZMANN * 300.15 * oscillator.tail_resistance
+    expected = pn.fm_dbc(push * oscillator.iref, relative_density)
+    assert figures["pn_tail_dbc"] == pytest.approx(expected, abs=0.5)
+    assert figures["pushing_ghz_per_ma"] == pytest.approx(push / 1e12, rel=1e-6)
