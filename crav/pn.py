@@ -127,11 +127,13 @@ class CravOscillator:
     vtune_resistance = 50.0
     tuned = True
     tail = True
+    blocks = ["crav_tank", "crav_buffer", "crav_latch", "crav_c2c", "crav_divider", "crav"]
 
     def __init__(self, corner):
         self.corner = corner
-        parents = [spice.ROOT / "spice" / "crav.sp", spice.ROOT / "spice" / "crav_divider.sp"]
-        self.includes = "".join(f".include {path}\n" for path in [corner.header, corner.netlist, *parents])
+        # signoff gives the core (schematic or extracted); the other blocks come from spice/
+        others = [spice.ROOT / "spice" / f"{block}.sp" for block in self.blocks]
+        self.includes = "".join(f".include {path}\n" for path in [corner.header, corner.netlist, *others])
 
     def circuit(self, vtune, iref=None):
         iref = self.iref if iref is None else iref

@@ -1,6 +1,6 @@
 * crav_buffer: common-source LO buffer with its load coil
 .subckt crav_buffer IN_P IN_N LO_P LO_N IREF VDD VSS
-.param w0={2*3.14159265*23e9} lb=500p cload_w=6u
+.param w0={2*3.14159265*23e9} lb=500p cload_w=7u
 
 * input coupling
 * 30 fF against about 20 fF of gate passes some 60% of the drain swing

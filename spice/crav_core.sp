@@ -1,0 +1,39 @@
+* crav_core: cross-coupled pair, tail mirror, varactors and tank capacitors
+.subckt crav_core D_P D_N S_P S_N T_P T_N VTUNE IREF VDD VSS
+
+* Pair gates take the secondary, not the drains. At the fundamental S_P moves
+* with D_P, while at both upper modes the secondary swings against the primary,
+* so the pair damps those modes instead of growing them.
+* 32u holds Vgs near 0.73 V at 1.45 mA a side (gm 11 mS, loop gain about 3)
+XMp D_P S_N TAIL VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.38p ad=6.38p ps=40.38u pd=40.38u
+XMn D_N S_P TAIL VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.38p ad=6.38p ps=40.38u pd=40.38u
+
+* tail mirror
+* 2u at 250 uA sets the current density that the buffer's mirror also uses
+XMref IREF IREF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 13 x IREF, 2.9 mA at 0.47 V drain because of the short channel
+XMtail TAIL IREF VSS VSS sg13_lv_nmos w=26u l=0.13u ng=13 as=5.24p ad=5.24p ps=33.24u pd=33.24u
+
+* varactors, inversion mode
+* 20u x 0.5u gives 14% tuning with C2, L 0.5u keeps Q near 40 at 23 GHz
+XMvp VTUNE S_P VTUNE VSS sg13_lv_nmos w=20u l=0.5u ng=20 as=3.95p ad=3.95p ps=28.9u pd=28.9u
+XMvn VTUNE S_N VTUNE VSS sg13_lv_nmos w=20u l=0.5u ng=20 as=3.95p ad=3.95p ps=28.9u pd=28.9u
+
+* tank capacitors, differential
+* C1 35 fF tops up the drains' parasitics to about 46 fF
+XC1 D_P D_N cap_cmim w=4.8u l=4.8u
+* C2 68 fF centres the band on 23 GHz
+XC2 S_P S_N cap_cmim w=6.7u l=6.7u
+* C3 57 fF puts L3C3 near 79 GHz, above 3f0
+XC3 T_P T_N cap_cmim w=6.1u l=6.1u
+
+* estimated wire loads
+Cw_d_p D_P VSS 3f
+Cw_d_n D_N VSS 3f
+Cw_s_p S_P VSS 3f
+Cw_s_n S_N VSS 3f
+Cw_t_p T_P VSS 2f
+Cw_t_n T_N VSS 2f
+Cw_tail TAIL VSS 5f
+Cw_iref IREF VSS 5f
+.ends crav_core

@@ -1,0 +1,40 @@
+* crav_tank: triple-coupled transformer, lumped coils with the Q model
+.subckt crav_tank D_P D_N S_P S_N T_P T_N VDD
++ l1=280p l2=315p l3=70p k12=0.50 k13=0.02 k23=0.22 qs=20 qp=60
+.param w0={2*3.14159265358979*23e9}
+
+* Each coil is two uncoupled halves of l/2 about a centre tap at VDD, so the
+* differential inductance is l and the halves pair up one to one across coils.
+
+* primary, drains
+L1p D_P R1P {l1/2}
+R1sp R1P VDD {w0*l1/2/qs}
+R1pp D_P VDD {qp*w0*l1/2}
+L1n D_N R1N {l1/2}
+R1sn R1N VDD {w0*l1/2/qs}
+R1pn D_N VDD {qp*w0*l1/2}
+
+* secondary, varactor and pair gates
+L2p S_P R2P {l2/2}
+R2sp R2P VDD {w0*l2/2/qs}
+R2pp S_P VDD {qp*w0*l2/2}
+L2n S_N R2N {l2/2}
+R2sn R2N VDD {w0*l2/2/qs}
+R2pn S_N VDD {qp*w0*l2/2}
+
+* tertiary, harmonic branch
+L3p T_P R3P {l3/2}
+R3sp R3P VDD {w0*l3/2/qs}
+R3pp T_P VDD {qp*w0*l3/2}
+L3n T_N R3N {l3/2}
+R3sn R3N VDD {w0*l3/2/qs}
+R3pn T_N VDD {qp*w0*l3/2}
+
+* couplings, positive side to positive side
+K12p L1p L2p {k12}
+K12n L1n L2n {k12}
+K13p L1p L3p {k13}
+K13n L1n L3n {k13}
+K23p L2p L3p {k23}
+K23n L2n L3n {k23}
+.ends crav_tank
