@@ -47,13 +47,19 @@ foreach v 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1
   tran 0.5p 3n 0 0.5p
   let vd = v(xdut.d_p) - v(xdut.d_n)
   let lo = v(mix_p) - v(mix_n)
+  * a failed measure keeps its old value, so each is cleared first
+  let vd_pp = 0
+  let lo_pp = 0
+  let t16 = 0
   meas tran vd_pp pp vd from=2n to=3n
   meas tran lo_pp pp lo from=2n to=3n
   let good = 0
   if vd_pp gt 0.2
     meas tran t16 trig vd val=0 rise=1 td=2n targ vd val=0 rise=17 td=2n
-    let f = 16 / t16
-    let good = (f gt 15e9) and (f lt 35e9)
+    if t16 gt 0
+      let f = 16 / t16
+      let good = (f gt 15e9) and (f lt 35e9)
+    end
   end
   if good
     let f_ghz = f / 1e9

@@ -158,7 +158,11 @@ Cmixer_in_n MIXER_N 0 40f
 .options method=gear reltol=1e-4
 """
 
-    def frozen(self, bias, vtune, ac=False):
+    def passive(self, vtune):
+        """The whole circuit with IREF at zero, so the pair and buffer add only their capacitance and loss."""
+        return self.circuit(vtune, iref=0.0)
+
+    def frozen(self, bias, vtune):
         """The core alone with its tank pins held at one bias point (Vforce_D_P and Vforce_D_N at the drains)."""
         lines = [self.includes,
                  f"Vdd VDD 0 {self.corner.vdd}",
@@ -166,8 +170,7 @@ Cmixer_in_n MIXER_N 0 40f
                  f"Iref VDD IREF {self.iref}"]
         for node in self.bias_nodes:
             pin = node.split(".")[-1].upper()
-            drive = {"D_P": " ac 0.5", "D_N": " ac -0.5"}.get(pin, "") if ac else ""
-            lines.append(f"Vforce_{pin} {pin} 0 dc {bias[node]:.6f}{drive}")
+            lines.append(f"Vforce_{pin} {pin} 0 dc {bias[node]:.6f}")
         lines += ["Xcore D_P D_N S_P S_N T_P T_N VTUNE IREF VDD 0 crav_core",
                   f".temp {self.corner.temp}"]
         return "\n".join(lines) + "\n"
@@ -303,34 +306,37 @@ print common
     return results
 
 
-def tank_conductance(oscillator, folder, samples, vtune, f):
-    """Loss conductance across the drains at f: the whole circuit less the core, both at the mean bias."""
-    mean = {name: float(np.mean([sample[name] for sample in samples])) for name in oscillator.bias_nodes}
-    whole = f"""* whole admittance
-{oscillator.circuit(vtune)}
+def tank_conductance(oscillator, folder, vtune, f):
+    """Loss conductance across the drains at the resonance near f, with the active devices off."""
+    deck = f"""* tank admittance
+{oscillator.passive(vtune)}
 Iac {oscillator.minus} {oscillator.plus} dc 0 ac 1
 .control
 set num_threads=1
-ac lin 1 {f} {f}
+ac lin 401 {0.8 * f} {1.2 * f}
 let y = 1 / (v({oscillator.plus}) - v({oscillator.minus}))
-let g_whole = real(y)
-print g_whole
+let g = real(y)
+let b = imag(y)
+wrdata tank_admittance g b
 .endc
 .end
 """
-    core = f"""* core admittance
-{oscillator.frozen(mean, vtune, ac=True)}
-.control
-set num_threads=1
-ac lin 1 {f} {f}
-let g_core = real(-(i(Vforce_D_P) - i(Vforce_D_N)) / 2)
-print g_core
-.endc
-.end
-"""
-    g_whole = spice.values(spice.run(whole, folder, "tank_whole"), ["g_whole"])["g_whole"]
-    g_core = spice.values(spice.run(core, folder, "tank_core"), ["g_core"])["g_core"]
-    return g_whole - g_core
+    spice.run(deck, folder, "tank")
+    frequency, conductance, susceptance = spice.read_table(Path(folder) / "tank_admittance", 2)
+    return resonance_conductance(frequency, conductance, susceptance, f)
+
+
+def resonance_conductance(frequency, conductance, susceptance, near):
+    """Re(Y) where Im(Y) rises through zero, at the crossing nearest to near."""
+    frequency = np.asarray(frequency, dtype=float)
+    susceptance = np.asarray(susceptance, dtype=float)
+    index = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if index.size == 0:
+        raise EstimateError("the tank admittance has no resonance in the sweep")
+    fraction = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    crossings = frequency[index] + fraction * (frequency[index + 1] - frequency[index])
+    pick = int(np.argmin(np.abs(crossings - near)))
+    return float(np.interp(crossings[pick], frequency, conductance))
 
 
 def estimate(oscillator, folder, vtune=None, charge=2e-15):
@@ -357,7 +363,7 @@ def estimate(oscillator, folder, vtune=None, charge=2e-15):
     white = np.interp(grid, bias_grid, noise["white"], period=2 * np.pi)
     low = np.interp(grid, bias_grid, noise["low"], period=2 * np.pi)
 
-    conductance = tank_conductance(oscillator, folder, samples, vtune, f)
+    conductance = tank_conductance(oscillator, folder, vtune, f)
     if conductance <= 0:
         raise EstimateError(f"tank loss conductance {conductance:g} S is not positive")
     temperature = oscillator.corner.temp + 273.15

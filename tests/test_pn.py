@@ -28,11 +28,12 @@ class TanhOscillator:
     def circuit(self, vtune, iref=None):
         return self.params + ".options method=gear reltol=1e-4\n"
 
-    def frozen(self, bias, vtune, ac=False):
-        drive = (" ac 0.5", " ac -0.5") if ac else ("", "")
-        return (f".param l={L} c={C} r={R} g={G} vs={VS}\n"
-                f"Vforce_D_P P 0 dc {bias['p']:.6f}{drive[0]}\n"
-                f"Vforce_D_N N 0 dc {bias['n']:.6f}{drive[1]}\n"
+    def passive(self, vtune):
+        return self.circuit(vtune).replace(f"g={G}", "g=0")
+
+    def frozen(self, bias, vtune):
+        return (f"Vforce_D_P P 0 dc {bias['p']:.6f}\n"
+                f"Vforce_D_N N 0 dc {bias['n']:.6f}\n"
                 f"B_negative P N I = {-G * VS} * tanh(V(P, N) / {VS})\n")
 
 
@@ -148,9 +149,9 @@ class PushedTanhOscillator(TanhOscillator):
         return (f".param l={L} c={capacitance} r={R} g={G} vs={VS}\n.include {CASES / 'pn_tanh_tank.sp'}\n"
                 ".options method=gear reltol=1e-4\n")
 
-    def frozen(self, bias, vtune, ac=False):
+    def frozen(self, bias, vtune):
         rt = self.tail_resistance
-        return super().frozen(bias, vtune, ac) + (
+        return super().frozen(bias, vtune) + (
             f"Rtail_p P TAIL {rt}\nRtail_n N TAIL {rt}\nVtail TAIL 0 -1\n")
 
 
@@ -165,3 +166,14 @@ def test_tail_noise_through_known_pushing(tmp_path):
     expected = pn.fm_dbc(push * oscillator.iref, relative_density)
     assert figures["pn_tail_dbc"] == pytest.approx(expected, abs=0.5)
     assert figures["pushing_ghz_per_ma"] == pytest.approx(push / 1e12, rel=1e-6)
+
+
+def test_resonance_conductance_picks_the_nearest_upward_zero():
+    frequency = np.linspace(10e9, 80e9, 701)
+    # two parallel resonances, 2 mS at 23 GHz and 5 mS at 60 GHz
+    susceptance = np.where(frequency < 40e9, frequency - 23e9, frequency - 60e9)
+    conductance = np.where(frequency < 40e9, 2e-3, 5e-3)
+    assert pn.resonance_conductance(frequency, conductance, susceptance, 22e9) == pytest.approx(2e-3)
+    assert pn.resonance_conductance(frequency, conductance, susceptance, 65e9) == pytest.approx(5e-3)
+    with pytest.raises(pn.EstimateError):
+        pn.resonance_conductance(frequency, conductance, -np.abs(susceptance) - 1, 23e9)

@@ -1,0 +1,145 @@
+CRAV divider and converter at 26 GHz, small and largest LO, TEST_EN low-high-low
+.include $ROOT/spice/crav_divider.sp
+
+.param fin=26g
+.options method=gear reltol=1e-4
+
+* supplies, one VCC source a drive so the currents can be told apart
+Vvcc_low VCC_LOW 0 {vcc}
+Vvcc_high VCC_HIGH 0 {vcc}
+Vdvdd_low DVDD_LOW 0 {vdd}
+Vdvdd_high DVDD_HIGH 0 {vdd}
+Vfin FIN 0 {fin}
+
+* TEST_EN high from 0.5 to 22.5 ns, 50 ps edges
+Vtest_en TEST_EN 0 pwl(0 0 0.5n 0 0.55n {vdd} 22.5n {vdd} 22.55n 0)
+
+* reference currents into ITEST
+Itest_low 0 ITEST_LOW 100u
+Itest_high 0 ITEST_HIGH 100u
+
+* LO stand-in, 50 Ohm a side at the buffer's 1.2 V drain level
+Vlo_low_p LO_LOW_PS 0 dc 1.2 sin(1.2 0.075 {fin} 0 0 0)
+Vlo_low_n LO_LOW_NS 0 dc 1.2 sin(1.2 0.075 {fin} 0 0 180)
+Rlo_low_p LO_LOW_PS LO_LOW_P 50
+Rlo_low_n LO_LOW_NS LO_LOW_N 50
+Vlo_high_p LO_HIGH_PS 0 dc 1.2 sin(1.2 0.5 {fin} 0 0 0)
+Vlo_high_n LO_HIGH_NS 0 dc 1.2 sin(1.2 0.5 {fin} 0 0 180)
+Rlo_high_p LO_HIGH_PS LO_HIGH_P 50
+Rlo_high_n LO_HIGH_NS LO_HIGH_N 50
+
+* 0.3 Vppd drive
+Xlow_div LO_LOW_P LO_LOW_N LOW_DIV_P LOW_DIV_N LOW_NBIAS ITEST_LOW TEST_EN VCC_LOW 0 crav_divider
+Xlow_c2c LOW_DIV_P LOW_DIV_N LOW_CLK LOW_NBIAS DVDD_LOW 0 crav_c2c
+Cw_low_p LOW_DIV_P 0 10f
+Cw_low_n LOW_DIV_N 0 10f
+Cw_low_clk LOW_CLK 0 10f
+* counter clock pin, the kit's clock buffer
+Xlow_pin LOW_PIN LOW_CLK DVDD_LOW 0 sg13g2_buf_1
+
+* 2 Vppd drive
+Xhigh_div LO_HIGH_P LO_HIGH_N HIGH_DIV_P HIGH_DIV_N HIGH_NBIAS ITEST_HIGH TEST_EN VCC_HIGH 0 crav_divider
+Xhigh_c2c HIGH_DIV_P HIGH_DIV_N HIGH_CLK HIGH_NBIAS DVDD_HIGH 0 crav_c2c
+Cw_high_p HIGH_DIV_P 0 10f
+Cw_high_n HIGH_DIV_N 0 10f
+Cw_high_clk HIGH_CLK 0 10f
+* counter clock pin, the kit's clock buffer
+Xhigh_pin HIGH_PIN HIGH_CLK DVDD_HIGH 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(fin) v(test_en) v(vcc_low) v(vcc_high) v(dvdd_low) i(vvcc_low) i(vvcc_high) i(vdvdd_low) i(vdvdd_high)
+save v(low_clk) v(high_clk) v(low_div_p) v(low_div_n) v(high_div_p) v(high_div_n)
+foreach drive low high
+  save v(x{$drive}_div.cka_p) v(x{$drive}_div.cka_n) v(x{$drive}_div.tail_in)
+  foreach k 1 2 3 4 5 6
+    save v(x{$drive}_div.ck{$k}_p) v(x{$drive}_div.ck{$k}_n)
+    save v(x{$drive}_div.xm{$k}.track) v(x{$drive}_div.xm{$k}.hold) v(x{$drive}_div.xm{$k}.tail)
+    save v(x{$drive}_div.xs{$k}.track) v(x{$drive}_div.xs{$k}.hold) v(x{$drive}_div.xs{$k}.tail)
+    save v(x{$drive}_div.m{$k}_p) v(x{$drive}_div.m{$k}_n)
+  end
+  foreach k 1 2 3 4 5
+    save v(x{$drive}_div.s{$k}_p) v(x{$drive}_div.s{$k}_n)
+  end
+end
+tran 1p 25.5n 0 2p
+
+* largest Vce of any npn13G2 over both drives and the whole run
+* Within a latch the worst is the higher collector over the lower emitter node,
+* so whole waveforms are combined with max(a, b) = (a + b + |a - b|) / 2.
+let vce = 0
+foreach drive low high
+  let supply = v(vcc_{$drive})
+  let high = (v(x{$drive}_div.cka_p) + v(x{$drive}_div.cka_n) + abs(v(x{$drive}_div.cka_p) - v(x{$drive}_div.cka_n))) / 2
+  let worst = vecmax(high - v(x{$drive}_div.tail_in))
+  let vce = (vce + worst + abs(vce - worst)) / 2
+
+  foreach k 1 2 3 4 5 6
+    foreach side p n
+      let worst = vecmax(supply - v(x{$drive}_div.ck{$k}_{$side}))
+      let vce = (vce + worst + abs(vce - worst)) / 2
+    end
+  end
+
+  foreach latch m1 s1 m2 s2 m3 s3 m4 s4 m5 s5 m6
+    let track = v(x{$drive}_div.x{$latch}.track)
+    let hold = v(x{$drive}_div.x{$latch}.hold)
+    let tail = v(x{$drive}_div.x{$latch}.tail)
+    let out_p = v(x{$drive}_div.{$latch}_p)
+    let out_n = v(x{$drive}_div.{$latch}_n)
+    let worst = vecmax((track + hold + abs(track - hold)) / 2 - tail)
+    let vce = (vce + worst + abs(vce - worst)) / 2
+    let worst = vecmax((out_p + out_n + abs(out_p - out_n)) / 2 - (track + hold - abs(track - hold)) / 2)
+    let vce = (vce + worst + abs(vce - worst)) / 2
+  end
+
+  * last slave, whose outputs are the divider's
+  let track = v(x{$drive}_div.xs6.track)
+  let hold = v(x{$drive}_div.xs6.hold)
+  let tail = v(x{$drive}_div.xs6.tail)
+  let out_p = v({$drive}_div_p)
+  let out_n = v({$drive}_div_n)
+  let worst = vecmax((track + hold + abs(track - hold)) / 2 - tail)
+  let vce = (vce + worst + abs(vce - worst)) / 2
+  let worst = vecmax((out_p + out_n + abs(out_p - out_n)) / 2 - (track + hold - abs(track - hold)) / 2)
+  let vce = (vce + worst + abs(vce - worst)) / 2
+end
+echo "vce_max_v = $&vce"
+
+* division ratio over three output periods, the one farther from 64
+* The converter's delay follows the bias for about 12 ns after TEST_EN rises
+* (tens of ps, worth 0.3 in the ratio), so the window opens at 12 ns.
+let f_in = v(fin)[0]
+let threshold = v(dvdd_low)[0] / 2
+let ratio = 64
+let measured = 0
+foreach drive low high
+  let t_first = -1
+  let t_last = -1
+  meas tran t_first when v({$drive}_clk)=$&threshold rise=1 td=12n
+  meas tran t_last when v({$drive}_clk)=$&threshold rise=4 td=12n
+  if t_first > 12n & t_last > t_first
+    let ratio_drive = f_in * (t_last - t_first) / 3
+    echo "ratio_{$drive} $&ratio_drive"
+    if abs(ratio_drive - 64) >= abs(ratio - 64)
+      let ratio = ratio_drive
+    end
+    let measured = measured + 1
+  end
+end
+if measured = 2
+  echo "ratio = $&ratio"
+end
+
+* supply currents of the 0.3 Vppd drive, off before TEST_EN and on while dividing
+meas tran vcc_off avg i(vvcc_low) from=0.2n to=0.5n
+meas tran vcc_on avg i(vvcc_low) from=12n to=22n
+meas tran dvdd_on avg i(vdvdd_low) from=12n to=22n
+let vcc_off_ua = -vcc_off * 1e6
+let vcc_on_ma = -vcc_on * 1e3
+let dvdd_on_ua = -dvdd_on * 1e6
+echo "vcc_off_ua = $&vcc_off_ua"
+echo "vcc_on_ma = $&vcc_on_ma"
+echo "dvdd_on_ua = $&dvdd_on_ua"
+.endc
+.end

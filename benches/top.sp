@@ -1,0 +1,103 @@
+CRAV whole circuit in test mode counting its own frequency
+.include $ROOT/spice/crav.sp
+.include $ROOT/spice/crav_divider.sp
+.include $ROOT/benches/tank_noise.inc
+.include $ROOT/benches/counter.inc
+
+* START rises 1 ns after the REF_CLK edge at t_edge, so the window opens on
+* the third edge after it and lasts 8 cycles (WSEL = 0).
+.param tref=4n t_edge=20n
+.csparam t_open={t_edge+3*tref}
+.csparam t_close={t_edge+11*tref}
+.csparam window={8*tref}
+
+* supplies and references
+Vvdd VDD 0 {vdd}
+Vdvdd DVDD 0 {vdd}
+Vvcc VCC 0 {vcc}
+Vtune vtune_source 0 {vtune}
+Rtune vtune_source VTUNE 50
+Iiref 0 IREF 250u
+Iitest 0 ITEST 100u
+Vtest_en test_en_source 0 {vdd}
+Rtest_en test_en_source TEST_EN 1k
+
+Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK crav
+
+* mixer-input model
+Cmix_p LO_P MIX_P 1p
+Rmix_p MIX_P 0 1k
+Cmix_in_p MIX_P 0 40f
+Cmix_n LO_N MIX_N 1p
+Rmix_n MIX_N 0 1k
+Cmix_in_n MIX_N 0 40f
+
+* tester pins
+Vref ref_source 0 PULSE(0 {vdd} 0 100p 100p {tref/2-100p} {tref})
+Rref ref_source REF_CLK 50
+Vrst rst_source 0 PWL(0 0 2n 0 2.1n {vdd})
+Rrst rst_source RST_N 1k
+Vstart start_source 0 PWL(0 0 {t_edge+1n} 0 {t_edge+1.1n} {vdd})
+Rstart start_source START 1k
+Rwsel3 WSEL3 0 1k
+Rwsel2 WSEL2 0 1k
+Rwsel1 WSEL1 0 1k
+Rwsel0 WSEL0 0 1k
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(lo_p) v(lo_n) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
++ v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
++ v(count14) v(count15)
+stop when v(done) > 0.5
+tran 1p 200n 0 2p
+
+let last = length(time) - 1
+if v(done)[last] lt 0.5
+  echo "top: DONE never rose"
+  quit
+end
+
+* code from the bridged COUNT pins
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let code = code + weight * (v(count$bit)[last] gt 0.5)
+  let weight = 2 * weight
+end
+
+* rising zero crossings of the LO inside the window
+let lo = v(lo_p) - v(lo_n)
+let above = lo ge 0
+let rises = (above[1,last] - above[0,last-1]) gt 0.5
+let after = time[1,last]
+let counted = rises * (after ge t_open) * (after lt t_close)
+let cycles = mean(counted) * last
+if cycles lt 100
+  echo "top: no oscillation in the window"
+  quit
+end
+
+* Crossings are taken at the sample after them. With steps of 2 ps at most
+* that moves f by under 0.02%, so no interpolation is needed.
+let t_first = vecmin(after + (1 - counted))
+let t_last = vecmax(after * counted)
+let f = (cycles - 1) / (t_last - t_first)
+if f lt 15e9 or f gt 35e9
+  echo "top: oscillation off the fundamental"
+  quit
+end
+
+let f_ghz = f / 1e9
+let expected = f * window / 64
+let count_error = abs(code - expected)
+let done_ns = time[last] / 1n
+echo "code = $&code"
+echo "f_ghz = $&f_ghz"
+echo "expected = $&expected"
+echo "count_error = $&count_error"
+echo "done_ns = $&done_ns"
+.endc
+.end
