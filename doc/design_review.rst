@@ -118,3 +118,50 @@ Findings R1 to R14 come from the first reading, S1 to S4 from the second.
      - Each coil has a series resistor of w0 L / 20 and a parallel resistor
        of 60 w0 L, so Q is 15 at both 23 and 69 GHz.
      - spice/crav_tank.sp; make tank prints Q at f0 and 3f0
+   * - S1
+     - With TEST_EN low at VCC 2.75 V and 105 C every sink is off, the loads
+       drop nothing, and a clock pair or sink can sit near 2 V while the
+       divider bench only measured Vce while the divider divides.
+     - high
+     - Every sink, follower sinks included, is an sg13_hv_nmos mirrored from
+       ITEST, the input bias is pulled up to VCC when off, and the divider
+       bench starts with TEST_EN low, raises it, then lowers it again, so
+       vce_max_v covers the off state and both edges.
+     - divider_vce row at tt, ss_cold and ff_hot
+   * - S2
+     - A growth ratio of 0.9 lets the 65 GHz mode saturate first on some
+       power-ups, after which the fundamental can die, and a single seed
+       never shows it.
+     - high
+     - The pair's gates take the secondary, which swings against the
+       primary at both upper modes, so the pair damps them and the growth
+       ratio is negative. The suggested bound on the upper modes' drain
+       impedance does not apply to this drive: the lower upper mode still
+       peaks at the drains above the fundamental (upper_peak_ratio about
+       3.4), but the pair sees it through the secondary in the opposite
+       phase. A run forced into the upper mode must return to the
+       fundamental.
+     - rows upper_modes_damped (growth_ratio at most 0) and
+       upper_mode_return (upper bench) at every corner and both VTUNE ends
+   * - S3
+     - The estimate from one set of injections left out the tail and IREF
+       noise, which changes the amplitude and through the varactors the
+       frequency. With a 12 to 1 mirror that noise alone can reach the
+       limit.
+     - high
+     - The pn estimate measures the pushing (frequency against IREF, 5%
+       either side) and adds the tail's common-mode noise current at 1 MHz
+       from .noise through it. A test runs an oscillator with a known
+       pushing and tail noise. The first estimate showed the tail part at
+       -92 dBc/Hz, and the mirror was then lengthened and enlarged.
+     - pn bench (pn_tail_dbc, pushing_ghz_per_ma); tests/test_pn.py;
+       phase_noise row, still unmet and listed in signoff/pending
+   * - S4
+     - The serial readout did not say whether the MSB is on SDO before the
+       first SCLK edge, so a tester could read half the code.
+     - medium
+     - The MSB is on SDO when DONE rises, SDO changes on falling SCLK edges,
+       and the tester samples on 16 rising edges. The rule is in the port
+       table of the README. The shift register is not built yet.
+     - listed in signoff/pending until the shift register and its logic
+       bench exist

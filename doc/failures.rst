@@ -20,3 +20,131 @@ With 2 mA a side and 60 fF input coupling, the same stand-alone run gave
 2.9 Vppd at the mixer input, so each drain would peak near 1.95 V. The
 coupling was cut to 30 fF and the pair to 1.5 mA a side, which gave 2.0 Vppd
 for 0.5 V of drain swing and 1.2 Vppd for 0.3 V.
+
+Tank: the starting point let the upper mode win
+-----------------------------------------------
+
+The starting point of the plan (L1, L2, L3 = 300, 210, 117 pH, K12, K13, K23
+= 0.7, 0.2, 0.1, C1 43 fF, C2 190 fF) gave, in the coupled-tank model with the
+pair on the drains, a growth rate of 5.2e10 /s for the 65 GHz mode against
+1.2e10 /s for the fundamental. The pair's gates were moved to the secondary
+(S_P, S_N). At the fundamental the secondary moves with the primary, so the
+pair still starts, while at both upper modes it swings against the primary and
+the pair damps them. The modes bench now prints growth_ratio near -3.
+
+Tank: tuning through C2 lost the bracket
+----------------------------------------
+
+With the same coils tuned over 13% through C2, the lower upper mode stayed at
+64 to 66 GHz while 3f0 ran from 64.5 to 73.5 GHz, so the bracket went to -2%
+at the low end of the band. New coils (280, 315, 70 pH, K 0.50, 0.02, 0.22)
+place the upper modes near 52 and 82 GHz, which bracket 3f0 by 9% or more at
+every corner (modes bench, schematic).
+
+Tank: candidates rejected on z3_ratio
+-------------------------------------
+
+A candidate at 311, 306, 115 pH (K 0.51, 0.03, 0.20) held the bracket, but 3f0
+ran into the lower upper mode and z3_ratio went from 1 to 7 over the band.
+Another, with L1 at 440 pH, bracketed by 26% with modes at 48 and 136 GHz, and
+its 48 GHz peak stood 3 to 4.6 times above the fundamental's. Both were
+rejected in `make tank` and the modes bench.
+
+Core: first pair too small to start
+-----------------------------------
+
+The first pair (8 um) ran at Vgs 0.91 V with a gm of 5.2 mS and pushed the
+tail into triode (Vds 0.29 V), so the fundamental did not grow for VTUNE up to
+1.0 V in the vco bench at tt. The pair went to 32 um and the tail to 26 um.
+
+Core: band low after the pair moved to the secondary
+----------------------------------------------------
+
+The pair's gate capacitance on the secondary was larger than estimated, and
+C2 at 7.7 um put the small-signal band at 20.0 to 22.9 GHz. C2 went through
+5.8 um and 7 um to 6.7 um, which gave 21.44 to 24.72 GHz in the tune bench at
+tt.
+
+Modes bench: no crossing for the weak third mode
+------------------------------------------------
+
+With K13 at 0.02 the third mode makes no zero crossing of Im(Y) at the
+drains, and the first post-processing reported no upper mode. Modes are now
+read from the tallest peak on the drain, secondary or tertiary curve, and
+where Im(Y) does not cross, the growth rate comes from the half-power width
+with the sign of Re(Y).
+
+LO buffer load below the band's low end
+---------------------------------------
+
+Loaded by the real tank, the buffer passed only about half the drain swing at
+21 GHz, and lo_vppd at VTUNE 0.1 was 0.42 to 0.53 V at the three corners
+(vco bench, schematic). The centring capacitor went from 6 um to 7 um, which
+gave 0.84 and 0.70 Vppd at VTUNE 0.1 and 1.1 at tt.
+
+Divider: bias helper overshoot
+------------------------------
+
+A follower helper inside the ITEST mirror loop, driving about 5 pF of sink
+gates, overshot and rang for 10 ns. The currents ran 60% high and the input
+pair reached a Vce of 1.63 V in the divider bench. The helper now runs open
+loop from two stacked diodes at the same current density, and ITEST rests on
+those diodes while TEST_EN is low.
+
+Divider: input pair too close to 1.5 V
+--------------------------------------
+
+With the input bias 0.55 V under VCC, the off input transistor sat at Vbe plus
+0.55 V, close to 1.5 V at ss_cold. The input bias was moved to 0.35 V under
+VCC.
+
+Converter: slow bias recovery moved the ratio
+---------------------------------------------
+
+The converter's 50 uA bias recharged its input coupling slowly, so its delay
+drifted by about 100 ps and the divider bench read a ratio of 62.6. The bias is
+now mirrored up four times, the coupling is smaller, and the ratio is measured
+from 12 ns. A drift of tens of ps remains, which leaves the ratio at 63.98 at
+tt.
+
+Divider: slow turn-off
+----------------------
+
+A single weak-pull-up inverter driving the large switch gate took more than
+2 ns, so the divider stayed on after TEST_EN fell. A small level-shifting
+inverter is now followed by a CMOS buffer on VCC.
+
+Start-up bench: bias never settled
+----------------------------------
+
+The tail gate (the IREF node) carries a 2f0 ripple of 43 mVpp, 4.7% at
+ss_cold, so a raw 2% band was never held and t_bias_ns read 30 ns. The bench
+now judges a 1 ns moving average of the node.
+
+Phase noise: tail flicker through pushing
+-----------------------------------------
+
+The first phase-noise estimate at tt gave -91.7 dBc/Hz, with the tail part at
+-92.0 dBc/Hz and every other part near -107 dBc/Hz. The pushing was
+1.32 GHz/mA of IREF, and the tail current's noise at 1 MHz, 313 pA/sqrt(Hz), was
+mostly flicker from the 2 um by 0.13 um IREF diode. The diode and tail were
+lengthened to 0.3 um with 4.6 times the area (4 um and 52 um wide), and the
+buffer pair widened to 28 um to keep its current at the lower IREF voltage.
+The estimate became -98.7 dBc/Hz, with the tail part at -100.6 dBc/Hz and a
+pushing of 0.75 GHz/mA (pn bench at tt, schematic). This is the first of the
+attempts on the phase_noise row.
+
+The second attempt widened the tail to 72 um (about 4 mA). The estimate at tt
+was -98.9 dBc/Hz, with the tail part at -99.8 dBc/Hz, but the pushing had
+changed sign (-0.83 GHz/mA), so it crosses zero between the two tail
+currents.
+
+The third attempt set the tail to 62 um (about 3.4 mA) and the buffer's
+centring capacitor to 6.3 um, after the wider buffer pair had moved its load
+resonance down. The pn bench gave -103.7 dBc/Hz at tt and -101.9 dBc/Hz at
+ff_hot, but -94.4 dBc/Hz at ss_cold, where the pushing is -1.52 GHz/mA and the
+tail part is -94.7 dBc/Hz (schematic). The zero of the pushing moves with the
+corner, so a fixed tail current cannot hold it. The phase_noise row stays
+open at ss_cold. What remains to try is a tail current that follows the
+amplitude (an amplitude loop), or varactors biased where their mean
+capacitance depends less on the swing.

@@ -1,6 +1,6 @@
 * crav_buffer: common-source LO buffer with its load coil
 .subckt crav_buffer IN_P IN_N LO_P LO_N IREF VDD VSS
-.param w0={2*3.14159265*23e9} lb=500p cload_w=7u
+.param w0={2*3.14159265*23e9} lb=500p cload_w=6.3u
 
 * input coupling
 * 30 fF against about 20 fF of gate passes some 60% of the drain swing
@@ -12,9 +12,9 @@ Xcin_n IN_N G_N cap_cmim w=4.4u l=4.4u
 Xrb_p IREF G_P VSS rppd w=0.5u l=38u
 Xrb_n IREF G_N VSS rppd w=0.5u l=38u
 
-* common-source pair, 1.5 mA a side at the diode's current density
-XM_p LO_P G_P VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.4p ad=2.0p ps=16.8u pd=14.0u
-XM_n LO_N G_N VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.4p ad=2.0p ps=16.8u pd=14.0u
+* common-source pair, 1.5 mA a side at the 0.68 V of the IREF node
+XM_p LO_P G_P VSS VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.4p ad=4.8p ps=36u pd=33u
+XM_n LO_N G_N VSS VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.4p ad=4.8p ps=36u pd=33u
 
 * load coil, centre tap at VDD, same Q model as the tank
 Lb_p LO_P RS_P {lb/2}

@@ -4,15 +4,16 @@
 * Pair gates take the secondary, not the drains. At the fundamental S_P moves
 * with D_P, while at both upper modes the secondary swings against the primary,
 * so the pair damps those modes instead of growing them.
-* 32u holds Vgs near 0.73 V at 1.45 mA a side (gm 11 mS, loop gain about 3)
+* 32u gives a start-up loop gain of about 3 with the 3.4 mA tail
 XMp D_P S_N TAIL VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.38p ad=6.38p ps=40.38u pd=40.38u
 XMn D_N S_P TAIL VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.38p ad=6.38p ps=40.38u pd=40.38u
 
 * tail mirror
-* 2u at 250 uA sets the current density that the buffer's mirror also uses
-XMref IREF IREF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 13 x IREF, 2.9 mA at 0.47 V drain because of the short channel
-XMtail TAIL IREF VSS VSS sg13_lv_nmos w=26u l=0.13u ng=13 as=5.24p ad=5.24p ps=33.24u pd=33.24u
+* 0.3 um long, with 4.6 times the area of a minimum diode, to keep its flicker
+* noise out of the tail, which reaches the frequency through the pushing
+XMref IREF IREF VSS VSS sg13_lv_nmos w=4u l=0.3u ng=2 as=0.76p ad=0.43p ps=6.52u pd=3.22u
+* about 3.4 mA, near where the pushing by the tail current crosses zero at tt
+XMtail TAIL IREF VSS VSS sg13_lv_nmos w=62u l=0.3u ng=31 as=12.8p ad=12.4p ps=80u pd=78u
 
 * varactors, inversion mode
 * 20u x 0.5u gives 14% tuning with C2, L 0.5u keeps Q near 40 at 23 GHz

@@ -22,6 +22,28 @@ production tester can read it.
                                        --> DONE, COUNT[15:0]
 ```
 
+## Ports
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | core, buffer and the tank's centre taps |
+| DVDD | supply | 1.08 to 1.32 V | converter and test logic |
+| VCC | supply | 2.25 to 2.75 V | divider |
+| VSS | ground | | common ground |
+| VTUNE | input | 0.1 to 1.1 V | varactor control, driven through 50 Ohm in every testbench |
+| IREF | input | 250 uA | reference sunk by a diode-connected nMOS, mirrored to the tail and the buffer |
+| ITEST | input | 100 uA | reference of the divider and converter, whose mirrors are off while TEST_EN is low |
+| LO_P, LO_N | output | | buffer drains, into the mixer |
+| TEST_EN | input | DVDD CMOS | powers the test path |
+| REF_CLK | input | 250 MHz | window time base |
+| RST_N, START, WSEL[3:0] | input | DVDD CMOS | reset, start of a measurement, window of 8 x 2^WSEL cycles (WSEL 10 to 15 give 4096) |
+| DONE, COUNT[15:0] | output | DVDD CMOS | count ready, parallel count |
+| SCLK, SDO | input, output | DVDD CMOS | serial count, not built yet |
+
+The serial readout will put the MSB on SDO when DONE rises and change SDO on
+falling SCLK edges, so a tester samples SDO on 16 rising SCLK edges, MSB
+first.
+
 ## Results
 
 RESULTS_TABLE
