@@ -34,7 +34,8 @@ def test_counter_bench_passes(tmp_path):
     assert failures == 0, log
 
 
-# Each slip must be caught by the testbench.
+# Deliberate test bugs: each slip below is planted in a copy of the RTL, and
+# the testbench must catch it.
 @pytest.mark.parametrize("before, after", [
     ("13'd8 <<", "13'd16 <<"),                    # window twice as long
     ("(state == READY)", "(state == CLOSING)"),   # DONE before the count settles
