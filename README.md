@@ -46,7 +46,34 @@ first.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run that `.ci/run` makes
+(`signoff run signoff/crav.toml`, fixed seeds), on the schematic with
+estimated wire loads. No layout exists yet, so no figure comes from an
+extracted core, and the model is not built. The worst corner is given first.
+
+| Row | Limit | Worst | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| coverage_low, f_min | at most 22.5 GHz | 21.65 | 21.38 | 21.09 | 21.65 | tune |
+| coverage_high, f_max | at least 23.5 GHz | 24.10 | 24.46 | 24.10 | 24.32 | tune |
+| phase_noise at 23 GHz | at most -100 dBc/Hz | **-94.4 (unmet)** | -103.7 | -94.4 | -101.9 | pn (estimate) |
+| modes_bracket | at least 0% | 10.2 | 12.2 | 10.2 | 16.2 | modes |
+| startup, t90 | at most 15 ns | 2.32 | | 2.32 | | startup |
+| count, error | at most 1 | 0.83 | 0.31, 0.23 | 0.46, 0.05 | 0.18, 0.83 | top (VTUNE 0.1, 1.1) |
+| function_typ, error | at most 1 | 0.20 | 0.20 | | | top (VTUNE 0.6) |
+| lo_swing | at least 0.6 Vppd | 0.74 | 0.80, 1.17 | 0.83, 1.18 | 0.74, 1.17 | vco (VTUNE 0.1, 1.1) |
+| power_core | at most 14 mW | 8.68 | 8.68 | | | power |
+| power_test | at most 40 mW | 36.8 | 36.8 | | | power |
+| divider_vce | at most 1.5 V | 1.33 | 1.27 | 1.33 | 1.18 | divider |
+| divider_mismatch, ratio | 63.9 to 64.1 | 63.974 | 63.974 to 63.985 (10 samples) | | | divider |
+| pn_typical (stretch) | at most -106 dBc/Hz | -103.7 | -103.7 | | | pn |
+| tuning_range (stretch) | at least 14% | 13.4 | 13.4 | 13.3 | 11.7 | tune |
+| upper_modes_damped, growth ratio | at most 0 | -2.45 | -2.48 | -2.45 | -2.87 | modes |
+| upper_mode_return | 15 to 35 GHz | on the fundamental | 21.39, 24.46 | 21.10, 24.10 | 21.65, 24.32 | upper (VTUNE 0.1, 1.1) |
+| vcc_off | -1 to 10 uA | -0.16 | -0.16 | | | power |
+
+The model_agreement, logic and flow rows have no bench yet, and phase_noise
+misses at ss_cold. All stand in `signoff/pending`. The tuning curve of the
+same run is in doc/tune.png, and doc/datasheet.rst has the other figures.
 
 ## Running it
 
