@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from crav.tank import local_peaks
+
 VTUNE_POINTS = ("0.1", "0.2", "0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "1.0", "1.1")
 FUNDAMENTAL_BAND = (15e9, 35e9)
 
@@ -39,18 +41,6 @@ def read_sweep(path):
     if np.any(np.diff(table[:, 0]) <= 0):
         raise ModesError(f"{path}: frequency does not rise")
     return {"f": table[:, 0], "z": table[:, 1] + 1j * table[:, 2], "zs": table[:, 3], "zt": table[:, 4]}
-
-
-def local_peaks(frequency, magnitude):
-    """(frequency, height) of every local maximum, refined by a parabola in log-log."""
-    logf, logz = np.log(frequency), np.log(np.maximum(magnitude, 1e-30))
-    peaks = []
-    for i in range(1, len(frequency) - 1):
-        if magnitude[i] > magnitude[i - 1] and magnitude[i] >= magnitude[i + 1]:
-            curvature = logz[i - 1] - 2 * logz[i] + logz[i + 1]
-            offset = 0.5 * (logz[i - 1] - logz[i + 1]) / curvature if curvature < 0 else 0.0
-            peaks.append((float(np.exp(logf[i] + offset * (logf[i + 1] - logf[i]))), float(magnitude[i])))
-    return peaks
 
 
 def modes(sweep, where, window=0.04):

@@ -136,15 +136,13 @@ def read_curve(path):
 
 def local_peaks(frequency, magnitude):
     """(frequency, height) of every local maximum, refined by a parabola in log-log."""
+    logf, logz = np.log(frequency), np.log(np.maximum(magnitude, 1e-30))
     peaks = []
-    logf, logz = np.log(frequency), np.log(magnitude)
     for i in range(1, len(frequency) - 1):
         if magnitude[i] > magnitude[i - 1] and magnitude[i] >= magnitude[i + 1]:
-            left, middle, right = logz[i - 1], logz[i], logz[i + 1]
-            curvature = left - 2 * middle + right
-            offset = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
-            step = logf[i + 1] - logf[i]
-            peaks.append((math.exp(logf[i] + offset * step), magnitude[i]))
+            curvature = logz[i - 1] - 2 * logz[i] + logz[i + 1]
+            offset = 0.5 * (logz[i - 1] - logz[i + 1]) / curvature if curvature < 0 else 0.0
+            peaks.append((float(np.exp(logf[i] + offset * (logf[i + 1] - logf[i]))), float(magnitude[i])))
     return peaks
 
 
