@@ -1,0 +1,419 @@
+# Magic script that draws crav_core from the kit's device generators
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/crav_core.tcl
+
+# device sizes (um); fingers as drawn, w per finger
+set pair_w 2.0
+set pair_l 0.13
+set pair_fingers 16
+set mirror_w 2.0
+set mirror_l 0.3
+set tail_fingers 31
+set ref_fingers 2
+set var_w 1.0
+set var_l 0.5
+set var_fingers 20
+set c1_side 4.8
+set c2_side 6.7
+set c3_side 6.1
+
+# floorplan
+set half_width 5.7
+set out_dir [expr {[info exists env(CRAV_LAYOUT_DIR)] ? $env(CRAV_LAYOUT_DIR) : "build/layout"}]
+
+set trunk_x [dict create VSS 5.35 S 4.75 D 4.1 TAIL 0.0 IREF -1.6]
+set trunk_width 0.36
+
+# helpers
+
+proc um {value} { return [format "%.3fum" $value] }
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc on_grid {value} { return [expr {round($value / 0.005) * 0.005}] }
+
+# A via of one cut layer, centred at x y, with the metal below and above.
+proc via_at {cut x y {size 0.2}} {
+    set h [expr {$size / 2.0}]
+    paint_rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# Every strap and gate bar is recorded with its layer, so that a trunk on
+# metal4 crossing it on its own net gets the vias down to it.
+set straps {}
+
+proc strap {net layer y height x1 x2} {
+    global straps
+    set h [expr {$height / 2.0}]
+    paint_rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    lappend straps [list $net $layer $y $x1 $x2]
+}
+
+# Diffusion nets of an island: each finger is a device name or "dummy".
+# Real fingers alternate source and drain, so two fingers that share a drain
+# must belong to one device. Dummies take the net of the diffusion beside them.
+proc island_nets {fingers devices} {
+    set count [llength $fingers]
+    set nets [lrepeat [expr {$count + 1}] ""]
+    set j 0
+    for {set i 0} {$i < $count} {incr i} {
+        set finger [lindex $fingers $i]
+        if {$finger eq "dummy"} continue
+        set source [dict get $devices $finger source]
+        set drain [dict get $devices $finger drain]
+        if {$j % 2 == 0} {
+            set left $source
+            set right $drain
+        } else {
+            set left $drain
+            set right $source
+        }
+        foreach {k net} [list $i $left [expr {$i + 1}] $right] {
+            set old [lindex $nets $k]
+            if {$old ne "" && $old ne $net} {
+                error "diffusion $k of island {$fingers} is both $old and $net"
+            }
+            lset nets $k $net
+        }
+        incr j
+    }
+    for {set k 1} {$k <= $count} {incr k} {
+        if {[lindex $nets $k] eq ""} { lset nets $k [lindex $nets [expr {$k - 1}]] }
+    }
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        if {[lindex $nets $k] eq ""} { lset nets $k [lindex $nets [expr {$k + 1}]] }
+    }
+    return $nets
+}
+
+# Gate pad: metal1 grown outward from the poly contact at y, so that it meets
+# the metal1 area rule, and a via1 up to the metal2 bar where the gate is
+# taken on this side. Returns the bar's centre.
+proc gate_pad {x y side connect} {
+    set s [expr {$side eq "top" ? 1 : -1}]
+    set y1 [expr {$y - $s * 0.08}]
+    set y2 [expr {$y + $s * 0.35}]
+    paint_rect metal1 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
+    set yv [expr {$y + $s * 0.2}]
+    if {$connect} { via_at via1 $x $yv }
+    return $yv
+}
+
+# Dummy gate tied to its outer diffusion on metal1
+proc dummy_tie {xf xo y stripe_end side} {
+    set s [expr {$side eq "top" ? 1 : -1}]
+    set xa [expr {min($xo, $xf) - 0.13}]
+    set xb [expr {max($xo, $xf) + 0.13}]
+    paint_rect metal1 $xa [expr {$y - 0.08}] $xb [expr {$y + 0.08}]
+    set ya [expr {$stripe_end - $s * 0.1}]
+    paint_rect metal1 [expr {$xo - 0.13}] [expr {min($ya, $y)}] [expr {$xo + 0.13}] [expr {max($ya, $y)}]
+}
+
+# Stretch a gate bar span to the trunk of its net, then draw it on metal2
+proc gate_bars {spans} {
+    dict for {key span} $spans {
+        lassign $key gate yg
+        lassign $span a b
+        set tx [trunk_of $gate [expr {($a + $b) / 2.0}]]
+        if {$tx ne ""} {
+            set a [expr {min($a, $tx - 0.3)}]
+            set b [expr {max($b, $tx + 0.3)}]
+        }
+        strap $gate metal2 $yg 0.25 $a $b
+    }
+}
+
+proc add_span {spansName key a b} {
+    upvar $spansName spans
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] old_a old_b
+        dict set spans $key [list [expr {min($a, $old_a)}] [expr {max($b, $old_b)}]]
+    } else {
+        dict set spans $key [list $a $b]
+    }
+}
+
+# Diffusion straps on metal3, one slot each, across the core
+proc diffusion_straps {row cy diffusion_nets} {
+    global half_width
+    set slots [list 0.0 0.55 -0.55]
+    set slot 0
+    dict for {net xs} $diffusion_nets {
+        if {$slot >= [llength $slots]} { error "row $row has more than three diffusion nets" }
+        set ys [expr {$cy + [lindex $slots $slot]}]
+        foreach xk $xs { via_at via2 $xk $ys }
+        strap $net metal3 $ys 0.34 [expr {-$half_width + 0.1}] [expr {$half_width - 0.1}]
+        incr slot
+    }
+}
+
+# One row of islands from the sg13_lv_nmos generator, centred on x = 0.
+# Returns the row's top.
+proc mos_row {row y w l islands devices} {
+    set pitch [expr {$l + 0.38}]
+    set gap 0.4
+    set widths {}
+    foreach fingers $islands {
+        lappend widths [expr {[llength $fingers] * $pitch + 0.3}]
+    }
+    set total [expr {[tcl::mathop::+ {*}$widths] + $gap * ([llength $islands] - 1)}]
+    set x [on_grid [expr {-$total / 2.0}]]
+    set height [expr {$w + 0.74}]
+    set cy [expr {$y + $height / 2.0}]
+    set stripe_top [expr {$w / 2.0 - 0.07}]
+    set pad [expr {$w / 2.0 + 0.22}]
+
+    set diffusion_nets {}
+    set spans {}
+    set index 0
+    foreach fingers $islands width $widths {
+        set nf [llength $fingers]
+        box values [um $x] [um $y] [um $x] [um $y]
+        magic::gencell sg13g2::sg13_lv_nmos ${row}_$index w $w l $l nf $nf \
+            guard 0 doports 0 viagate 0
+        set cx [expr {$x + $width / 2.0}]
+        set nets [island_nets $fingers $devices]
+        for {set k 0} {$k <= $nf} {incr k} {
+            dict lappend diffusion_nets [lindex $nets $k] [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        }
+        for {set i 0} {$i < $nf} {incr i} {
+            set xf [expr {$cx + ($i - ($nf - 1) / 2.0) * $pitch}]
+            set finger [lindex $fingers $i]
+            if {$finger eq "dummy"} {
+                set xo [expr {$i == 0 ? $xf - $pitch / 2.0 : $xf + $pitch / 2.0}]
+                dummy_tie $xf $xo [expr {$cy + $pad}] [expr {$cy + $stripe_top}] top
+                gate_pad $xf [expr {$cy - $pad}] bottom 0
+                continue
+            }
+            set taken [dict get $devices $finger side]
+            foreach side {top bottom} {
+                set yp [expr {$side eq "top" ? $cy + $pad : $cy - $pad}]
+                set yg [gate_pad $xf $yp $side [expr {$side eq $taken}]]
+                if {$side eq $taken} {
+                    add_span spans [list [dict get $devices $finger gate] $yg] $x [expr {$x + $width}]
+                }
+            }
+        }
+        set x [on_grid [expr {$x + $width + $gap}]]
+        incr index
+    }
+    gate_bars $spans
+    diffusion_straps $row $cy $diffusion_nets
+    return [expr {$y + $height}]
+}
+
+# Trunk x for a net; the _P net of a pair takes the left side
+proc trunk_of {net near} {
+    global trunk_x
+    if {[dict exists $trunk_x $net]} {
+        set tx [dict get $trunk_x $net]
+        if {$net eq "VSS" && $near < 0} { return [expr {-$tx}] }
+        return $tx
+    }
+    set base [string index $net 0]
+    if {[dict exists $trunk_x $base] && [string match *_? $net]} {
+        set sign [expr {[string match *_P $net] ? -1 : 1}]
+        return [expr {$sign * [dict get $trunk_x $base]}]
+    }
+    return ""
+}
+
+# substrate tie strip across the core, on VSS
+proc tap_strip {y} {
+    global half_width
+    set x1 [expr {-$half_width + 0.1}]
+    set x2 [expr {$half_width - 0.1}]
+    paint_rect psd $x1 $y $x2 [expr {$y + 0.6}]
+    paint_rect psc [expr {$x1 + 0.1}] [expr {$y + 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.4}]
+    strap VSS metal1 [expr {$y + 0.3}] 0.3 [expr {$x1 + 0.05}] [expr {$x2 - 0.05}]
+    return [expr {$y + 0.6}]
+}
+
+# A metal4 trunk, with vias down to every strap of its net that it crosses
+proc trunk {net x y1 y2} {
+    global straps trunk_width
+    set h [expr {$trunk_width / 2.0}]
+    paint_rect metal4 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+    foreach item $straps {
+        lassign $item strap_net layer ys a b
+        if {$strap_net ne $net || $ys <= $y1 || $ys >= $y2 || $x - $h < $a || $x + $h > $b} continue
+        via_at via3 $x $ys
+        if {$layer eq "metal3"} continue
+        paint_rect metal3 [expr {$x - 0.2}] [expr {$ys - 0.2}] [expr {$x + 0.2}] [expr {$ys + 0.2}]
+        via_at via2 $x $ys
+        if {$layer eq "metal2"} continue
+        paint_rect metal2 [expr {$x - 0.2}] [expr {$ys - 0.2}] [expr {$x + 0.2}] [expr {$ys + 0.2}]
+        via_at via1 $x $ys
+    }
+}
+
+# A cap_cmim centred on the axis. Its top plate (first terminal) leaves on
+# TopMetal1 to the left edge, its bottom plate on Metal5 to the right edge,
+# and both pins are labelled on Metal5 at the edges. Returns the lead lengths.
+proc side_cap {name side yc pos neg} {
+    global half_width
+    set plate [expr {$side / 2.0 + 0.6}]
+    set top [expr {$side / 2.0 - 0.2}]
+    box values [um -$plate] [um [expr {$yc - $plate}]] [um -$plate] [um [expr {$yc - $plate}]]
+    magic::gencell sg13g2::cap_cmim $name w $side l $side doports 0
+
+    # positive lead: TopMetal1, then TopVia1 down to a Metal5 landing at the edge
+    set landing [expr {$plate + 0.45}]
+    paint_rect metal6 -$half_width [expr {$yc - 1.0}] -$top [expr {$yc + 1.0}]
+    paint_rect metal5 -$half_width [expr {$yc - 1.0}] -$landing [expr {$yc + 1.0}]
+    set tv [expr {(-$half_width - $landing) / 2.0}]
+    paint_rect via5 [expr {$tv - 0.31}] [expr {$yc - 0.6}] [expr {$tv + 0.31}] [expr {$yc + 0.6}]
+    pin $pos metal5 -$half_width [expr {$yc - 1.0}] [expr {-$half_width + 0.5}] [expr {$yc + 1.0}]
+
+    # negative lead: the bottom plate runs on to the edge
+    paint_rect metal5 $plate [expr {$yc - 1.0}] $half_width [expr {$yc + 1.0}]
+    pin $neg metal5 [expr {$half_width - 0.5}] [expr {$yc - 1.0}] $half_width [expr {$yc + 1.0}]
+
+    # device trunks land on Metal5 through via4
+    foreach net [list $pos $neg] {
+        via_at via4 [trunk_of $net 0] $yc
+    }
+    return [list [expr {$half_width - $top}] [expr {$half_width - $plate}]]
+}
+
+# start
+
+cellname create crav_core
+load crav_core
+select top cell
+units microns
+drc off
+snap internal
+
+set devices [dict create \
+    p    {source TAIL drain D_P gate S_N side top} \
+    n    {source TAIL drain D_N gate S_P side bottom} \
+    tail {source VSS drain TAIL gate IREF side top} \
+    ref  {source VSS drain IREF gate IREF side top} \
+    vp   {source VTUNE drain VTUNE gate S_P side top} \
+    vn   {source VTUNE drain VTUNE gate S_N side top} \
+]
+
+# tail mirror: three rows, the reference in the middle of the middle row
+set tail_middle [expr {($tail_fingers / 3) / 2}]
+set tail_outer [expr {$tail_fingers - 2 * $tail_middle}]
+set tail_low [expr {$tail_outer / 2}]
+set tail_high [expr {$tail_outer - $tail_low}]
+
+set y 0.0
+set y [tap_strip $y]
+set mirror_bottom [expr {$y + 0.3}]
+set y [mos_row mirror1 $mirror_bottom $mirror_w $mirror_l \
+    [list [list dummy {*}[lrepeat $tail_low tail] dummy]] $devices]
+set y [tap_strip [expr {$y + 0.3}]]
+set y [mos_row mirror2 [expr {$y + 0.3}] $mirror_w $mirror_l \
+    [list [list dummy {*}[lrepeat $tail_middle tail]] [lrepeat $ref_fingers ref] \
+         [list {*}[lrepeat $tail_middle tail] dummy]] $devices]
+set y [tap_strip [expr {$y + 0.3}]]
+set y [mos_row mirror3 [expr {$y + 0.3}] $mirror_w $mirror_l \
+    [list [list dummy {*}[lrepeat $tail_high tail] dummy]] $devices]
+set mirror_top $y
+set y [tap_strip [expr {$y + 0.3}]]
+
+# pair: two rows, each p p n n ... with a dummy at both ends
+set pattern {dummy}
+for {set i 0} {$i < $pair_fingers / 2} {incr i} {
+    lappend pattern {*}[expr {$i % 2 == 0 ? {p p} : {n n}}]
+}
+lappend pattern dummy
+set pair_bottom [expr {$y + 0.3}]
+set y [mos_row pair1 $pair_bottom $pair_w $pair_l [list $pattern] $devices]
+set y [tap_strip [expr {$y + 0.3}]]
+set y [mos_row pair2 [expr {$y + 0.3}] $pair_w $pair_l [list $pattern] $devices]
+set pair_top $y
+set y [tap_strip [expr {$y + 0.3}]]
+
+# C1 on the drains
+set c1_y [expr {$y + 0.5 + $c1_side / 2.0 + 0.6}]
+set c1_leads [side_cap c1 $c1_side $c1_y D_P D_N]
+set y [expr {$c1_y + $c1_side / 2.0 + 0.6 + 0.5}]
+
+# varactors: four rows, P on the left, N on the right
+set var_row [expr {$var_fingers / 4}]
+set y [tap_strip $y]
+set var_bottom [expr {$y + 0.3}]
+for {set r 1} {$r <= 4} {incr r} {
+    set y [mos_row var$r [expr {$y + 0.3}] $var_w $var_l \
+        [list [lrepeat $var_row vp] [lrepeat $var_row vn]] $devices]
+    set y [tap_strip [expr {$y + 0.3}]]
+}
+set var_top $y
+
+# C2 on the secondary
+set c2_y [expr {$y + 0.5 + $c2_side / 2.0 + 0.6}]
+set c2_leads [side_cap c2 $c2_side $c2_y S_P S_N]
+set y [expr {$c2_y + $c2_side / 2.0 + 0.6}]
+
+# C3 on the tertiary, pins on the top edge
+set c3_plate [expr {$c3_side / 2.0 + 0.6}]
+set c3_topplate [expr {$c3_side / 2.0 - 0.2}]
+set c3_y [expr {$y + 1.0 + $c3_plate}]
+box values [um -$c3_plate] [um [expr {$c3_y - $c3_plate}]] [um -$c3_plate] [um [expr {$c3_y - $c3_plate}]]
+magic::gencell sg13g2::cap_cmim c3 w $c3_side l $c3_side doports 0
+set top_edge [expr {$c3_y + $c3_plate + 1.5}]
+paint_rect metal6 -$c3_topplate [expr {$c3_y + $c3_topplate - 2.0}] [expr {-$c3_topplate + 2.0}] $top_edge
+paint_rect metal5 -$c3_topplate [expr {$c3_y + $c3_plate + 0.45}] [expr {-$c3_topplate + 2.0}] $top_edge
+set tv [expr {-$c3_topplate + 1.0}]
+paint_rect via5 [expr {$tv - 0.6}] [expr {$top_edge - 0.97}] [expr {$tv + 0.6}] [expr {$top_edge - 0.35}]
+pin T_P metal5 -$c3_topplate [expr {$top_edge - 0.5}] [expr {-$c3_topplate + 2.0}] $top_edge
+paint_rect metal5 [expr {$c3_topplate - 2.0}] [expr {$c3_y + $c3_plate - 0.1}] $c3_topplate $top_edge
+pin T_N metal5 [expr {$c3_topplate - 2.0}] [expr {$top_edge - 0.5}] $c3_topplate $top_edge
+set c3_leads [list [expr {$top_edge - $c3_y - $c3_topplate}] [expr {$top_edge - $c3_y - $c3_plate}]]
+
+# trunks, reaching the gate bars just outside the rows
+set reach 0.6
+foreach side {-1 1} {
+    trunk VSS [expr {$side * [dict get $trunk_x VSS]}] 0.0 $var_top
+}
+trunk TAIL 0.0 [expr {$mirror_bottom - $reach}] [expr {$pair_top + $reach}]
+trunk VTUNE 0.0 [expr {$var_bottom - $reach}] [expr {$var_top + $reach}]
+trunk IREF [dict get $trunk_x IREF] 0.0 [expr {$mirror_top + $reach}]
+foreach net {D_P D_N} {
+    trunk $net [trunk_of $net 0] [expr {$pair_bottom - $reach}] [expr {$c1_y + 0.5}]
+}
+foreach net {S_P S_N} {
+    trunk $net [trunk_of $net 0] [expr {$pair_bottom - $reach}] [expr {$c2_y + 0.5}]
+}
+
+# remaining pins
+set h [expr {$trunk_width / 2.0}]
+set vss [dict get $trunk_x VSS]
+pin VSS metal4 [expr {-$vss - $h}] 0.0 [expr {-$vss + $h}] 0.5
+set iref [dict get $trunk_x IREF]
+pin IREF metal4 [expr {$iref - $h}] 0.0 [expr {$iref + $h}] 0.5
+foreach item $straps {
+    lassign $item net layer ys a b
+    if {$net eq "VTUNE"} {
+        pin VTUNE metal3 $a [expr {$ys - 0.17}] [expr {$a + 0.5}] [expr {$ys + 0.17}]
+        break
+    }
+}
+paint_rect metal5 -$half_width [expr {$top_edge - 1.0}] [expr {-$half_width + 1.0}] $top_edge
+pin VDD metal5 -$half_width [expr {$top_edge - 1.0}] [expr {-$half_width + 1.0}] $top_edge
+
+# outline and leads
+set area [expr {2 * $half_width * $top_edge}]
+puts [format "crav_core: %.2f x %.2f um, %.1f um2" [expr {2 * $half_width}] $top_edge $area]
+foreach {pair leads} [list D $c1_leads S $c2_leads T $c3_leads] {
+    lassign $leads positive negative
+    puts [format "lead %s: %.2f um (%s_P %.2f um, %s_N %.2f um)" \
+        $pair [expr {max($positive, $negative)}] $pair $positive $pair $negative]
+}
+
+file mkdir $out_dir
+select top cell
+gds write $out_dir/crav_core.gds
+quit -noprompt
