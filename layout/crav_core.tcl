@@ -20,7 +20,7 @@ set c3_side 6.1
 set half_width 5.7
 set out_dir [expr {[info exists env(CRAV_LAYOUT_DIR)] ? $env(CRAV_LAYOUT_DIR) : "build/layout"}]
 
-set trunk_x [dict create VSS 5.35 S 4.75 D 4.1 TAIL 0.0 IREF -1.6]
+set trunk_x [dict create VSS 5.45 S 4.7 D 4.05 TAIL 0.0 IREF -1.6]
 set trunk_width 0.36
 
 # helpers
@@ -117,17 +117,17 @@ proc dummy_tie {xf xo y stripe_end side} {
     paint_rect metal1 [expr {$xo - 0.13}] [expr {min($ya, $y)}] [expr {$xo + 0.13}] [expr {max($ya, $y)}]
 }
 
-# Stretch a gate bar span to the trunk of its net, then draw it on metal2
-proc gate_bars {spans} {
+# Stretch a bar's span to the trunk of its net, then draw it
+proc bars {spans layer height} {
     dict for {key span} $spans {
-        lassign $key gate yg
+        lassign $key net y
         lassign $span a b
-        set tx [trunk_of $gate [expr {($a + $b) / 2.0}]]
+        set tx [trunk_of $net [expr {($a + $b) / 2.0}]]
         if {$tx ne ""} {
-            set a [expr {min($a, $tx - 0.3)}]
-            set b [expr {max($b, $tx + 0.3)}]
+            set a [expr {min($a, $tx - 0.2)}]
+            set b [expr {max($b, $tx + 0.2)}]
         }
-        strap $gate metal2 $yg 0.25 $a $b
+        strap $net $layer $y $height $a $b
     }
 }
 
@@ -141,18 +141,19 @@ proc add_span {spansName key a b} {
     }
 }
 
-# Diffusion straps on metal3, one slot each, across the core
+# Diffusion straps on metal3, one slot each
 proc diffusion_straps {row cy diffusion_nets} {
-    global half_width
     set slots [list 0.0 0.55 -0.55]
     set slot 0
+    set spans {}
     dict for {net xs} $diffusion_nets {
         if {$slot >= [llength $slots]} { error "row $row has more than three diffusion nets" }
         set ys [expr {$cy + [lindex $slots $slot]}]
         foreach xk $xs { via_at via2 $xk $ys }
-        strap $net metal3 $ys 0.34 [expr {-$half_width + 0.1}] [expr {$half_width - 0.1}]
+        dict set spans [list $net $ys] [list [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]]
         incr slot
     }
+    bars $spans metal3 0.34
 }
 
 # One row of islands from the sg13_lv_nmos generator, centred on x = 0.
@@ -205,7 +206,7 @@ proc mos_row {row y w l islands devices} {
         set x [on_grid [expr {$x + $width + $gap}]]
         incr index
     }
-    gate_bars $spans
+    bars $spans metal2 0.25
     diffusion_straps $row $cy $diffusion_nets
     return [expr {$y + $height}]
 }
@@ -229,11 +230,11 @@ proc trunk_of {net near} {
 # substrate tie strip across the core, on VSS
 proc tap_strip {y} {
     global half_width
-    set x1 [expr {-$half_width + 0.1}]
-    set x2 [expr {$half_width - 0.1}]
+    set x1 [expr {-$half_width + 0.05}]
+    set x2 [expr {$half_width - 0.05}]
     paint_rect psd $x1 $y $x2 [expr {$y + 0.6}]
     paint_rect psc [expr {$x1 + 0.1}] [expr {$y + 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.4}]
-    strap VSS metal1 [expr {$y + 0.3}] 0.3 [expr {$x1 + 0.05}] [expr {$x2 - 0.05}]
+    strap VSS metal1 [expr {$y + 0.3}] 0.3 [expr {$x1 + 0.02}] [expr {$x2 - 0.02}]
     return [expr {$y + 0.6}]
 }
 
@@ -346,10 +347,10 @@ set var_row [expr {$var_fingers / 4}]
 set y [tap_strip $y]
 set var_bottom [expr {$y + 0.3}]
 for {set r 1} {$r <= 4} {incr r} {
-    set y [mos_row var$r [expr {$y + 0.3}] $var_w $var_l \
+    set y [mos_row var$r [expr {$y + ($r == 1 ? 0.3 : 0.6)}] $var_w $var_l \
         [list [lrepeat $var_row vp] [lrepeat $var_row vn]] $devices]
-    set y [tap_strip [expr {$y + 0.3}]]
 }
+set y [tap_strip [expr {$y + 0.3}]]
 set var_top $y
 
 # C2 on the secondary
