@@ -39,7 +39,21 @@ pn: deps
 count: deps rtl
 	$(RUN) top --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(or $(VTUNE),0.6)"
 
-core-pex sta:
+# SCHEMATICS names the folder of crav_core.sp that the extraction is matched to
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SCHEMATICS ?= spice
+
+core-pex: build/layout/crav_core.gds
+	signoff extract signoff/crav_core.toml crav_core -D schematics=$(SCHEMATICS)
+
+# Magic falls back to its prompt when the script stops, so stdin is closed
+# and the missing GDS is what reports the failure.
+build/layout/crav_core.gds: layout/crav_core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
+
+sta:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 test: deps rtl
