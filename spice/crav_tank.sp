@@ -1,34 +1,48 @@
 * crav_tank: triple-coupled transformer, lumped coils with the Q model
 .subckt crav_tank D_P D_N S_P S_N T_P T_N VDD
 + l1=280p l2=315p l3=70p k12=0.50 k13=0.02 k23=0.22 qs=20 qp=60
++ lead1=3.5p lead2=2.6p lead3=2.3p
 .param w0={2*3.14159265358979*23e9}
+
+* Leads of the drawn core, from the coil pins to the capacitors. Magic
+* extracts no inductance, so they are added here as differential values from
+* the longer lead of each pair that layout/crav_core.tcl prints (D 3.5 um,
+* S 2.55 um, T 2.3 um), at 1.0 pH per um. The two leads of a pair leave on
+* opposite sides of the core, about 11 um apart, which by the two-wire
+* formula gives 1.0 pH per um rather than the 0.8 of a close pair.
+Lead1p D_P D1P {lead1/2}
+Lead1n D_N D1N {lead1/2}
+Lead2p S_P S2P {lead2/2}
+Lead2n S_N S2N {lead2/2}
+Lead3p T_P T3P {lead3/2}
+Lead3n T_N T3N {lead3/2}
 
 * Each coil is two uncoupled halves of l/2 about a centre tap at VDD, so the
 * differential inductance is l and the halves pair up one to one across coils.
 
 * primary, drains
-L1p D_P R1P {l1/2}
+L1p D1P R1P {l1/2}
 R1sp R1P VDD {w0*l1/2/qs}
-R1pp D_P VDD {qp*w0*l1/2}
-L1n D_N R1N {l1/2}
+R1pp D1P VDD {qp*w0*l1/2}
+L1n D1N R1N {l1/2}
 R1sn R1N VDD {w0*l1/2/qs}
-R1pn D_N VDD {qp*w0*l1/2}
+R1pn D1N VDD {qp*w0*l1/2}
 
 * secondary, varactor and pair gates
-L2p S_P R2P {l2/2}
+L2p S2P R2P {l2/2}
 R2sp R2P VDD {w0*l2/2/qs}
-R2pp S_P VDD {qp*w0*l2/2}
-L2n S_N R2N {l2/2}
+R2pp S2P VDD {qp*w0*l2/2}
+L2n S2N R2N {l2/2}
 R2sn R2N VDD {w0*l2/2/qs}
-R2pn S_N VDD {qp*w0*l2/2}
+R2pn S2N VDD {qp*w0*l2/2}
 
 * tertiary, harmonic branch
-L3p T_P R3P {l3/2}
+L3p T3P R3P {l3/2}
 R3sp R3P VDD {w0*l3/2/qs}
-R3pp T_P VDD {qp*w0*l3/2}
-L3n T_N R3N {l3/2}
+R3pp T3P VDD {qp*w0*l3/2}
+L3n T3N R3N {l3/2}
 R3sn R3N VDD {w0*l3/2/qs}
-R3pn T_N VDD {qp*w0*l3/2}
+R3pn T3N VDD {qp*w0*l3/2}
 
 * couplings, positive side to positive side
 K12p L1p L2p {k12}
