@@ -42,16 +42,19 @@ count: deps rtl
 # SCHEMATICS names the folder of crav_core.sp that the extraction is matched to
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS ?= spice
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 core-pex: build/layout/crav_core.gds
 	signoff extract signoff/crav_core.toml crav_core -D schematics=$(SCHEMATICS)
 
 # Magic falls back to its prompt when the script stops, so stdin is closed
-# and the missing GDS is what reports the failure.
+# and the missing GDS is what reports the failure. Magic writes rppd without
+# EXTBlock, which add_extblock.py puts back.
 build/layout/crav_core.gds: layout/crav_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
+	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
 
 sta:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

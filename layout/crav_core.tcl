@@ -9,9 +9,15 @@ set mirror_w 2.0
 set mirror_l 0.3
 set tail_fingers 31
 set ref_fingers 2
+set buf_fingers 2
 set var_w 1.0
 set var_l 0.5
 set var_fingers 20
+set res_l 1.0
+set ref_res_w 0.65
+set buf_res_w 0.65
+set tail_res_w 1.8
+set tail_res_count 5
 set c1_side 4.8
 set c2_side 6.7
 set c3_side 6.1
@@ -20,7 +26,8 @@ set c3_side 6.1
 set half_width 5.7
 set out_dir [expr {[info exists env(CRAV_LAYOUT_DIR)] ? $env(CRAV_LAYOUT_DIR) : "build/layout"}]
 
-set trunk_x [dict create VSS 5.45 S 4.7 D 4.05 TAIL 0.0 IREF -1.6]
+set trunk_x [dict create VSS 5.45 S 4.7 D 4.05 TAIL 0.0 IREF -1.6 IBUF 1.6 \
+    STAIL 3.0 SREF -0.8 SBUF 0.8]
 set trunk_width 0.36
 
 # helpers
@@ -142,18 +149,25 @@ proc add_span {spansName key a b} {
 }
 
 # Diffusion straps on metal3, one slot each
-proc diffusion_straps {row cy diffusion_nets} {
-    set slots [list 0.0 0.55 -0.55]
+proc diffusion_straps {row cy w diffusion_nets} {
+    set count [dict size $diffusion_nets]
+    set pitch 0.49
+    if {($count - 1) * $pitch + 0.26 > $w - 0.2} { error "row $row has no room for $count diffusion straps" }
+    # The net with the most stripes (a shared source) goes in the middle, so
+    # that the two drains of the pair see it alike.
+    set order [lsort -integer -decreasing -index 1 [lmap {net xs} $diffusion_nets {list $net [llength $xs]}]]
+    set nets [lmap item $order {lindex $item 0}]
+    if {$count == 3} { set nets [list [lindex $nets 1] [lindex $nets 0] [lindex $nets 2]] }
     set slot 0
     set spans {}
-    dict for {net xs} $diffusion_nets {
-        if {$slot >= [llength $slots]} { error "row $row has more than three diffusion nets" }
-        set ys [expr {$cy + [lindex $slots $slot]}]
+    foreach net $nets {
+        set xs [dict get $diffusion_nets $net]
+        set ys [expr {$cy + ($slot - ($count - 1) / 2.0) * $pitch}]
         foreach xk $xs { via_at via2 $xk $ys }
-        dict set spans [list $net $ys] [list [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]]
+        dict set spans [list $net $ys] [list [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]]
         incr slot
     }
-    bars $spans metal3 0.34
+    bars $spans metal3 0.26
 }
 
 # One row of islands from the sg13_lv_nmos generator, centred on x = 0.
@@ -207,7 +221,7 @@ proc mos_row {row y w l islands devices} {
         incr index
     }
     bars $spans metal2 0.25
-    diffusion_straps $row $cy $diffusion_nets
+    diffusion_straps $row $cy $w $diffusion_nets
     return [expr {$y + $height}]
 }
 
@@ -216,7 +230,7 @@ proc trunk_of {net near} {
     global trunk_x
     if {[dict exists $trunk_x $net]} {
         set tx [dict get $trunk_x $net]
-        if {$net eq "VSS" && $near < 0} { return [expr {-$tx}] }
+        if {$net in {VSS STAIL} && $near < 0} { return [expr {-$tx}] }
         return $tx
     }
     set base [string index $net 0]
@@ -225,6 +239,32 @@ proc trunk_of {net near} {
         return [expr {$sign * [dict get $trunk_x $base]}]
     }
     return ""
+}
+
+# A row of rppd groups from the kit's generator, each {net count x}: count
+# resistors side by side, centred on x, from net at the top to VSS at the
+# bottom. Returns the row's top.
+proc res_row {row y w l groups} {
+    set pitch [expr {$w + 0.48}]
+    set height [expr {$l + 0.86}]
+    set cy [expr {$y + $height / 2.0}]
+    set end [expr {$l / 2.0 + 0.24}]
+    set top {}
+    set bottom {}
+    set index 0
+    foreach group $groups {
+        lassign $group net count xc
+        set width [expr {$count * $pitch - 0.48}]
+        set x1 [expr {$xc - $width / 2.0}]
+        box values [um $x1] [um $y] [um $x1] [um $y]
+        magic::gencell sg13g2::rppd ${row}_$index w $w l $l nx $count bar 0 guard 0 doports 0
+        add_span top [list $net [expr {$cy + $end}]] [expr {$x1 + 0.05}] [expr {$x1 + $width - 0.05}]
+        add_span bottom [list VSS [expr {$cy - $end}]] [expr {$x1 + 0.05}] [expr {$x1 + $width - 0.05}]
+        incr index
+    }
+    bars $top metal2 0.3
+    bars $bottom metal2 0.3
+    return [expr {$y + $height}]
 }
 
 # substrate tie strip across the core, on VSS
@@ -297,32 +337,53 @@ snap internal
 set devices [dict create \
     p    {source TAIL drain D_P gate S_N side top} \
     n    {source TAIL drain D_N gate S_P side bottom} \
-    tail {source VSS drain TAIL gate IREF side top} \
-    ref  {source VSS drain IREF gate IREF side top} \
+    tail {source STAIL drain TAIL gate IREF side top} \
+    ref  {source SREF drain IREF gate IREF side top} \
+    buf  {source SBUF drain IBUF gate IREF side top} \
     vp   {source VTUNE drain VTUNE gate S_P side top} \
     vn   {source VTUNE drain VTUNE gate S_N side top} \
 ]
 
-# tail mirror: three rows, the reference in the middle of the middle row
-set tail_middle [expr {($tail_fingers / 3) / 2}]
-set tail_outer [expr {$tail_fingers - 2 * $tail_middle}]
-set tail_low [expr {$tail_outer / 2}]
-set tail_high [expr {$tail_outer - $tail_low}]
-
+# source resistors of the mirror: the tail's in one row, the reference and
+# the buffer copy side by side in the next
 set y 0.0
 set y [tap_strip $y]
+set res_bottom [expr {$y + 0.5}]
+set y [res_row rtail $res_bottom $tail_res_w $res_l [list [list STAIL $tail_res_count 0.0]]]
+set y [res_row rbias [expr {$y + 0.75}] $ref_res_w $res_l \
+    [list [list SREF 1 [dict get $trunk_x SREF]] [list SBUF 1 [dict get $trunk_x SBUF]]]]
+set res_top $y
+set y [tap_strip [expr {$y + 0.5}]]
+
+# tail mirror: four rows of tail fingers about a middle row that holds the
+# reference, flanked by the halves of the buffer copy
+set tail_rows [list]
+set left $tail_fingers
+for {set r 4} {$r > 0} {incr r -1} {
+    set count [expr {($left + $r - 1) / $r}]
+    lappend tail_rows $count
+    incr left -$count
+}
+if {$buf_fingers % 2 == 0} {
+    set half [lrepeat [expr {$buf_fingers / 2}] buf]
+    set middle [list $half [lrepeat $ref_fingers ref] $half]
+} else {
+    set middle [list [lrepeat $buf_fingers buf] [lrepeat $ref_fingers ref]]
+}
+set mirror_rows [list \
+    [list [list dummy {*}[lrepeat [lindex $tail_rows 0] tail] dummy]] \
+    [list [list dummy {*}[lrepeat [lindex $tail_rows 1] tail] dummy]] \
+    $middle \
+    [list [list dummy {*}[lrepeat [lindex $tail_rows 2] tail] dummy]] \
+    [list [list dummy {*}[lrepeat [lindex $tail_rows 3] tail] dummy]]]
 set mirror_bottom [expr {$y + 0.3}]
-set y [mos_row mirror1 $mirror_bottom $mirror_w $mirror_l \
-    [list [list dummy {*}[lrepeat $tail_low tail] dummy]] $devices]
-set y [tap_strip [expr {$y + 0.3}]]
-set y [mos_row mirror2 [expr {$y + 0.3}] $mirror_w $mirror_l \
-    [list [list dummy {*}[lrepeat $tail_middle tail]] [lrepeat $ref_fingers ref] \
-         [list {*}[lrepeat $tail_middle tail] dummy]] $devices]
-set y [tap_strip [expr {$y + 0.3}]]
-set y [mos_row mirror3 [expr {$y + 0.3}] $mirror_w $mirror_l \
-    [list [list dummy {*}[lrepeat $tail_high tail] dummy]] $devices]
-set mirror_top $y
-set y [tap_strip [expr {$y + 0.3}]]
+set index 0
+foreach islands $mirror_rows {
+    incr index
+    set y [mos_row mirror$index [expr {$y + 0.3}] $mirror_w $mirror_l $islands $devices]
+    set y [tap_strip [expr {$y + 0.3}]]
+}
+set mirror_top [expr {$y - 0.9}]
 
 # pair: two rows, each p p n n ... with a dummy at both ends
 set pattern {dummy}
@@ -379,9 +440,16 @@ set reach 0.6
 foreach side {-1 1} {
     trunk VSS [expr {$side * [dict get $trunk_x VSS]}] 0.0 $var_top
 }
-trunk TAIL 0.0 [expr {$mirror_bottom - $reach}] [expr {$pair_top + $reach}]
+trunk TAIL 0.0 $mirror_bottom [expr {$pair_top + $reach}]
 trunk VTUNE 0.0 [expr {$var_bottom - $reach}] [expr {$var_top + $reach}]
 trunk IREF [dict get $trunk_x IREF] 0.0 [expr {$mirror_top + $reach}]
+trunk IBUF [dict get $trunk_x IBUF] 0.0 [expr {$mirror_top + $reach}]
+foreach net {SREF SBUF} {
+    trunk $net [dict get $trunk_x $net] $res_bottom [expr {$mirror_top + $reach}]
+}
+foreach side {-1 1} {
+    trunk STAIL [expr {$side * [dict get $trunk_x STAIL]}] $res_bottom [expr {$mirror_top + $reach}]
+}
 foreach net {D_P D_N} {
     trunk $net [trunk_of $net 0] [expr {$pair_bottom - $reach}] [expr {$c1_y + 0.5}]
 }
@@ -393,12 +461,14 @@ foreach net {S_P S_N} {
 set h [expr {$trunk_width / 2.0}]
 set vss [dict get $trunk_x VSS]
 pin VSS metal4 [expr {-$vss - $h}] 0.0 [expr {-$vss + $h}] 0.5
-set iref [dict get $trunk_x IREF]
-pin IREF metal4 [expr {$iref - $h}] 0.0 [expr {$iref + $h}] 0.5
+foreach net {IREF IBUF} {
+    set x [dict get $trunk_x $net]
+    pin $net metal4 [expr {$x - $h}] 0.0 [expr {$x + $h}] 0.5
+}
 foreach item $straps {
     lassign $item net layer ys a b
     if {$net eq "VTUNE"} {
-        pin VTUNE metal3 $a [expr {$ys - 0.17}] [expr {$a + 0.5}] [expr {$ys + 0.17}]
+        pin VTUNE metal3 $a [expr {$ys - 0.13}] [expr {$a + 0.5}] [expr {$ys + 0.13}]
         break
     }
 }
