@@ -1,0 +1,63 @@
+"""Lead lengths that layout/crav_core.tcl prints for the tank model."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "layout" / "crav_core.tcl"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+LEAD = re.compile(r"^lead (\w): ([\d.]+) um \((\w)_P ([\d.]+) um, (\w)_N ([\d.]+) um\)$", re.M)
+
+
+def draw(tmp_path, **changes):
+    text = SCRIPT.read_text()
+    for name, value in changes.items():
+        text, count = re.subn(rf"^set {name} .*$", f"set {name} {value}", text, flags=re.M)
+        assert count == 1, name
+    script = tmp_path / "crav_core.tcl"
+    script.write_text(text)
+    out = tmp_path / "layout"
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+        cwd=ROOT, env=dict(os.environ, CRAV_LAYOUT_DIR=str(out)),
+        stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    leads = {}
+    for match in LEAD.finditer(result.stdout):
+        pair, longest, p_name, positive, n_name, negative = match.groups()
+        assert p_name == n_name == pair
+        leads[pair] = (float(positive), float(negative))
+        assert float(longest) == max(leads[pair])
+    return leads, (out / "crav_core.gds").is_file()
+
+
+def test_leads_of_the_drawn_core(tmp_path):
+    leads, written = draw(tmp_path)
+    assert written
+    # D and S leave to the core's sides, 5.7 um from the axis, from a top plate
+    # 0.2 um inside the MIM and a bottom plate 0.6 um outside it
+    assert leads["D"] == pytest.approx((5.7 - 2.2, 5.7 - 3.0), abs=0.01)
+    assert leads["S"] == pytest.approx((5.7 - 3.15, 5.7 - 3.95), abs=0.01)
+    assert leads["T"] == pytest.approx((2.3, 1.5), abs=0.01)
+
+
+def test_wider_core_lengthens_the_side_leads_only(tmp_path):
+    leads, _ = draw(tmp_path, half_width=6.2)
+    assert leads["D"] == pytest.approx((4.0, 3.2), abs=0.01)
+    assert leads["S"] == pytest.approx((3.05, 2.25), abs=0.01)
+    assert leads["T"] == pytest.approx((2.3, 1.5), abs=0.01)
+
+
+def test_smaller_capacitor_lengthens_its_own_leads(tmp_path):
+    leads, _ = draw(tmp_path, c1_side=3.8)
+    assert leads["D"] == pytest.approx((4.0, 3.2), abs=0.01)
+    assert leads["S"] == pytest.approx((2.55, 1.75), abs=0.01)
+
+
+def test_garbled_size_draws_nothing(tmp_path):
+    leads, written = draw(tmp_path, c2_side="6.7um")
+    assert not written
+    assert "S" not in leads
