@@ -425,14 +425,13 @@ set c3_topplate [expr {$c3_side / 2.0 - 0.2}]
 set c3_y [expr {$y + 1.0 + $c3_plate}]
 box values [um -$c3_plate] [um [expr {$c3_y - $c3_plate}]] [um -$c3_plate] [um [expr {$c3_y - $c3_plate}]]
 magic::gencell sg13g2::cap_cmim c3 w $c3_side l $c3_side doports 0
-set top_edge [expr {$c3_y + $c3_plate + 1.5}]
+# L3 is the smallest coil, so T_P is labelled on the TopMetal1 of the top
+# plate itself, which saves the Metal5 landing and a micron of lead.
+set top_edge [expr {$c3_y + $c3_plate + 0.3}]
 paint_rect metal6 -$c3_topplate [expr {$c3_y + $c3_topplate - 2.0}] [expr {-$c3_topplate + 2.0}] $top_edge
-paint_rect metal5 -$c3_topplate [expr {$c3_y + $c3_plate + 0.45}] [expr {-$c3_topplate + 2.0}] $top_edge
-set tv [expr {-$c3_topplate + 1.0}]
-paint_rect via5 [expr {$tv - 0.6}] [expr {$top_edge - 0.97}] [expr {$tv + 0.6}] [expr {$top_edge - 0.35}]
-pin T_P metal5 -$c3_topplate [expr {$top_edge - 0.5}] [expr {-$c3_topplate + 2.0}] $top_edge
+pin T_P metal6 -$c3_topplate [expr {$top_edge - 0.3}] [expr {-$c3_topplate + 2.0}] $top_edge
 paint_rect metal5 [expr {$c3_topplate - 2.0}] [expr {$c3_y + $c3_plate - 0.1}] $c3_topplate $top_edge
-pin T_N metal5 [expr {$c3_topplate - 2.0}] [expr {$top_edge - 0.5}] $c3_topplate $top_edge
+pin T_N metal5 [expr {$c3_topplate - 2.0}] [expr {$top_edge - 0.3}] $c3_topplate $top_edge
 set c3_leads [list [expr {$top_edge - $c3_y - $c3_topplate}] [expr {$top_edge - $c3_y - $c3_plate}]]
 
 # trunks, reaching the gate bars just outside the rows

@@ -41,14 +41,14 @@ def test_leads_of_the_drawn_core(tmp_path):
     # 0.2 um inside the MIM and a bottom plate 0.6 um outside it
     assert leads["D"] == pytest.approx((5.7 - 2.2, 5.7 - 3.0), abs=0.01)
     assert leads["S"] == pytest.approx((5.7 - 3.15, 5.7 - 3.95), abs=0.01)
-    assert leads["T"] == pytest.approx((2.3, 1.5), abs=0.01)
+    assert leads["T"] == pytest.approx((1.1, 0.3), abs=0.01)
 
 
 def test_wider_core_lengthens_the_side_leads_only(tmp_path):
     leads, _ = draw(tmp_path, half_width=6.2)
     assert leads["D"] == pytest.approx((4.0, 3.2), abs=0.01)
     assert leads["S"] == pytest.approx((3.05, 2.25), abs=0.01)
-    assert leads["T"] == pytest.approx((2.3, 1.5), abs=0.01)
+    assert leads["T"] == pytest.approx((1.1, 0.3), abs=0.01)
 
 
 def test_smaller_capacitor_lengthens_its_own_leads(tmp_path):
