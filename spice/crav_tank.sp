@@ -7,9 +7,10 @@
 * Leads of the drawn core, from the coil pins to the capacitors. Magic
 * extracts no inductance, so they are added here as differential values from
 * the longer lead of each pair that layout/crav_core.tcl prints (D 3.5 um,
-* S 2.55 um, T 1.1 um), at 1.0 pH per um. The two leads of a pair leave on
-* opposite sides of the core, about 11 um apart, which by the two-wire
-* formula gives 1.0 pH per um rather than the 0.8 of a close pair.
+* S 2.55 um, T 1.1 um), at 1.0 pH per um. The D and S pins sit on opposite
+* sides of the core, about 11 um apart, where the two-wire formula gives
+* 1.0 pH per um rather than the 0.8 of a close pair of 2 um leads. The T pins
+* are such a close pair, and 1.0 is kept there as a margin.
 Lead1p D_P D1P {lead1/2}
 Lead1n D_N D1N {lead1/2}
 Lead2p S_P S2P {lead2/2}
