@@ -241,11 +241,10 @@ proc trunk_of {net near} {
     return ""
 }
 
-# A row of rppd groups from the kit's generator, each {net count x}: count
-# resistors side by side, centred on x, from net at the top to VSS at the
-# bottom. Returns the row's top.
-proc res_row {row y w l groups} {
-    set pitch [expr {$w + 0.48}]
+# A row of rppd groups from the kit's generator, each {net count w x}: count
+# resistors of width w side by side, centred on x, from net at the top to VSS
+# at the bottom. Returns the row's top.
+proc res_row {row y l groups} {
     set height [expr {$l + 0.86}]
     set cy [expr {$y + $height / 2.0}]
     set end [expr {$l / 2.0 + 0.24}]
@@ -253,8 +252,8 @@ proc res_row {row y w l groups} {
     set bottom {}
     set index 0
     foreach group $groups {
-        lassign $group net count xc
-        set width [expr {$count * $pitch - 0.48}]
+        lassign $group net count w xc
+        set width [expr {$count * ($w + 0.48) - 0.48}]
         set x1 [expr {$xc - $width / 2.0}]
         box values [um $x1] [um $y] [um $x1] [um $y]
         magic::gencell sg13g2::rppd ${row}_$index w $w l $l nx $count bar 0 guard 0 doports 0
@@ -349,10 +348,10 @@ set devices [dict create \
 set y 0.0
 set y [tap_strip $y]
 set res_bottom [expr {$y + 0.5}]
-set y [res_row rtail $res_bottom $tail_res_w $res_l [list [list STAIL $tail_res_count 0.0]]]
-set y [res_row rbias [expr {$y + 0.75}] $ref_res_w $res_l \
-    [list [list SREF 1 [dict get $trunk_x SREF]] [list SBUF 1 [dict get $trunk_x SBUF]]]]
-set res_top $y
+set y [res_row rtail $res_bottom $res_l [list [list STAIL $tail_res_count $tail_res_w 0.0]]]
+set y [res_row rbias [expr {$y + 0.75}] $res_l [list \
+    [list SREF 1 $ref_res_w [dict get $trunk_x SREF]] \
+    [list SBUF 1 $buf_res_w [dict get $trunk_x SBUF]]]]
 set y [tap_strip [expr {$y + 0.5}]]
 
 # tail mirror: four rows of tail fingers about a middle row that holds the
