@@ -104,10 +104,11 @@ def coil_q(frequency, qs=QS_DESIGN, qp=QP_DESIGN, inductance=1e-10):
 def deck_text(values, qs, qp, branch, data_file):
     ports = {"1": ("D_P", "D_N"), "2": ("S_P", "S_N"), "3": ("T_P", "T_N")}
     pos, neg = ports[branch]
+    # The cubic knows no leads of the drawn core, so the .ac runs without them.
     coils = " ".join(f"{name}={values[name]:.6g}" for name in ("l1", "l2", "l3", "k12", "k13", "k23"))
     return f"""crav_tank modes, branch {branch} driven
 .include {TANK}
-Xtank D_P D_N S_P S_N T_P T_N VDD crav_tank {coils} qs={qs:g} qp={qp:g}
+Xtank D_P D_N S_P S_N T_P T_N VDD crav_tank {coils} qs={qs:g} qp={qp:g} lead1=0 lead2=0 lead3=0
 Vdd VDD 0 0
 C1 D_P D_N {values['c1']:.6g}
 C2 S_P S_N {values['c2']:.6g}
