@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work began, and again later by reading the
 plan and the specification a second time. Each finding below is kept with its
 failing case, its severity, the fix taken and the test or run that covers it.
-Findings R1 to R14 come from the first reading, S1 to S4 from the second.
+Findings R1 to R14 come from the first reading, S1 to S4 from the second,
+and T1 to T5 from a reading of the phase-noise budget, the oxide limit, the
+drawn core and the readout after the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +167,51 @@ Findings R1 to R14 come from the first reading, S1 to S4 from the second.
        table of the README. The shift register is not built yet.
      - listed in signoff/pending until the shift register and its logic
        bench exist
+   * - T1
+     - AC-coupled varactors biased through rppd act like R/2 in series with
+       VTUNE for each gate resistor R. 1 kOhm gives about -101 dBc/Hz at
+       4.9 GHz/V, while the estimate counts only the 50 Ohm VTUNE source.
+     - high
+     - No resistor sits on a varactor terminal. The gates are on the
+       secondary and source and drain on VTUNE, so the estimate's VTUNE
+       term is the whole of it.
+     - spice/crav_core.sp; pn bench (pn_vtune_dbc)
+   * - T2
+     - Magic extracts no inductance. 10 pH of lead on the 70 pH tertiary
+       cuts the bracket to 1.3% at ss_cold, and 15 pH on L2 takes f_max at
+       ss_cold under 23.5 GHz, while the capacitance-only extraction still
+       looks clean.
+     - high
+     - layout/crav_core.tcl prints each pin pair's lead length, and
+       spice/crav_tank.sp carries a series lead inductance for each branch
+       at 1 pH per um of the longer lead.
+     - modes_bracket, coverage_low and coverage_high on the extracted core
+       with the leads; tests/test_layout.py
+   * - T3
+     - The LO buffer took its gate bias from the IREF node, so a longer or
+       degenerated reference diode moved the buffer current, down to about
+       0.43 mA a side at ss_cold and lo_vppd near 0.5 V.
+     - medium
+     - The buffer has its own leg of the mirror (IBUF), a pMOS mirror and a
+       diode sized for the buffer pair's current density.
+     - lo_swing at tt, ss_cold and ff_hot and both VTUNE ends; power_core
+   * - T4
+     - The estimate read the tail's common-mode noise and current at bias
+       point 0 only, where a degenerated tail has the least headroom, about
+       1.5 dB low against the cycle mean.
+     - medium
+     - The common-mode .noise runs at all 16 bias points, and the tail part
+       uses the cycle mean of the noise amplitude over the cycle-mean
+       current.
+     - pn bench (pn_tail_dbc); tests/test_pn.py, with a tail whose noise
+       varies over the cycle
+   * - T5
+     - TEST_EN falling inside a long window stops DIV_CLK with the window
+       still open in its domain. The state waits, a new START is ignored,
+       and when TEST_EN rises again DONE reports a partial count as valid.
+     - medium
+     - TEST_EN enters the counter through a REF_CLK synchroniser, the logic
+       returns to idle with DONE low while it is low, and START is taken
+       from any state.
+     - not built yet: the logic bench with a case that stops and restarts
+       the divided clock inside a window is listed in signoff/pending
