@@ -171,7 +171,8 @@ Cmixer_in_n MIXER_N 0 40f
         for node in self.bias_nodes:
             pin = node.split(".")[-1].upper()
             lines.append(f"Vforce_{pin} {pin} 0 dc {bias[node]:.6f}")
-        lines += ["Xcore D_P D_N S_P S_N T_P T_N VTUNE IREF VDD 0 crav_core",
+        # the buffer's leg goes to VDD, since its noise does not reach the drains
+        lines += ["Xcore D_P D_N S_P S_N T_P T_N VTUNE IREF VDD VDD 0 crav_core",
                   f".temp {self.corner.temp}"]
         return "\n".join(lines) + "\n"
 
@@ -269,8 +270,8 @@ def bias_samples(time, nodes, start, period, names, points=BIAS_POINTS):
 
 
 def frozen_noise(oscillator, folder, samples, vtune, f):
-    """Differential and common-mode short-circuit noise current of the core at each bias point."""
-    results = {"white": [], "low": [], "tail": None}
+    """Differential and common-mode noise current, and the tail current, of the core at each bias point."""
+    results = {"white": [], "low": [], "common": [], "current": []}
     for k, bias in enumerate(samples):
         deck = f"""* frozen core {k}
 {oscillator.frozen(bias, vtune)}
@@ -283,6 +284,8 @@ Rnoise_reference REFERENCE 0 1
 .control
 set num_threads=1
 op
+let current = -(i(Vforce_D_P) + i(Vforce_D_N))
+print current
 noise v(DIFF) Vnoise_reference lin 1 {OFFSET_HZ} {OFFSET_HZ}
 setplot noise1
 let low = onoise_spectrum^2
@@ -298,12 +301,32 @@ print common
 .endc
 .end
 """
-        found = spice.values(spice.run(deck, folder, f"frozen_{k}"), ["low", "white", "common"])
-        results["white"].append(found["white"])
-        results["low"].append(found["low"])
-        if k == 0:
-            results["tail"] = found["common"]
+        found = spice.values(spice.run(deck, folder, f"frozen_{k}"), ["current", "low", "white", "common"])
+        for name in results:
+            results[name].append(found[name])
     return results
+
+
+def tail_relative_density(common, current):
+    """Relative noise density of the tail current at the offset, 1/Hz.
+
+    common holds the tail's noise density (A^2/Hz) and current its current at
+    each bias point of one cycle. The slow part of a modulated noise has the
+    cycle mean of its amplitude, so the estimate takes the mean of sqrt(common)
+    over the mean current.
+    """
+    common = np.asarray(common, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if common.shape != current.shape or common.ndim != 1 or common.size < 4:
+        raise EstimateError("tail noise and current need equal lists of four or more bias points")
+    if not (np.all(np.isfinite(common)) and np.all(np.isfinite(current))):
+        raise EstimateError("a tail noise or current is not finite")
+    if np.any(common < 0):
+        raise EstimateError("a tail noise density is negative")
+    mean_current = float(np.mean(current))
+    if mean_current <= 0:
+        raise EstimateError(f"mean tail current {mean_current:g} A is not positive")
+    return float(np.mean(np.sqrt(common))) ** 2 / mean_current ** 2
 
 
 def tank_conductance(oscillator, folder, vtune, f):
@@ -373,8 +396,9 @@ def estimate(oscillator, folder, vtune=None, charge=2e-15):
     vtune_part = fm_dbc(gain, 4 * BOLTZMANN * temperature * oscillator.vtune_resistance)
     tail = -math.inf
     if oscillator.tail:
-        mean_current = tail_mean_current(oscillator, folder, samples, vtune)
-        tail = fm_dbc(push * oscillator.iref, noise["tail"] / mean_current ** 2)
+        tail = fm_dbc(push * oscillator.iref, tail_relative_density(noise["common"], noise["current"]))
+    tail_current = float(np.mean(noise["current"]))
+    tail_noise = float(np.mean(np.sqrt(np.abs(noise["common"]))))
     amplitude = wave.amplitude(time, signal, injections[0] - 3 * period, injections[0] - period)
     return {
         "pn_1mhz_dbc": total_dbc([tank, devices, vtune_part, tail]),
@@ -386,28 +410,12 @@ def estimate(oscillator, folder, vtune=None, charge=2e-15):
         "f_ghz": f / 1e9,
         "kvco_ghz_per_v": gain / 1e9,
         "pushing_ghz_per_ma": push / 1e9 / 1e3,
+        "tail_ma": tail_current * 1e3,
+        "tail_noise_pa": tail_noise * 1e12,
         "tank_rp_ohm": 1 / conductance,
         "amplitude_vpd": amplitude,
         "isf_rms_v_per_fc": float(np.sqrt(np.mean(h * h))) * 1e-15,
     }
-
-
-def tail_mean_current(oscillator, folder, samples, vtune):
-    """Mean tail current, the sum of the drain currents at the first bias point."""
-    deck = f"""* tail current
-{oscillator.frozen(samples[0], vtune)}
-.control
-set num_threads=1
-op
-let tail = -(i(Vforce_D_P) + i(Vforce_D_N))
-print tail
-.endc
-.end
-"""
-    current = spice.values(spice.run(deck, folder, "tail"), ["tail"])["tail"]
-    if current <= 0:
-        raise EstimateError(f"tail current {current:g} A is not positive")
-    return current
 
 
 def corner_from_environment():

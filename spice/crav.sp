@@ -3,16 +3,17 @@
 
 * oscillator
 Xtank D_P D_N S_P S_N T_P T_N VDD crav_tank
-Xcore D_P D_N S_P S_N T_P T_N VTUNE IREF VDD VSS crav_core
+Xcore D_P D_N S_P S_N T_P T_N VTUNE IREF IBUF VDD VSS crav_core
 
 * LO buffer
-Xbuffer D_P D_N LO_P LO_N IREF VDD VSS crav_buffer
+Xbuffer D_P D_N LO_P LO_N IBUF VDD VSS crav_buffer
 
 * test path
 Xdivider LO_P LO_N DIV_P DIV_N NBIAS_C2C ITEST TEST_EN VCC VSS crav_divider
 Xc2c DIV_P DIV_N DIV_CLK NBIAS_C2C DVDD VSS crav_c2c
 
 * estimated wire loads
+Cw_ibuf IBUF VSS 10f
 Cw_lo_p LO_P VSS 4f
 Cw_lo_n LO_N VSS 4f
 Cw_div_p DIV_P VSS 10f

@@ -1,5 +1,5 @@
-* crav_core: cross-coupled pair, tail mirror, varactors and tank capacitors
-.subckt crav_core D_P D_N S_P S_N T_P T_N VTUNE IREF VDD VSS
+* crav_core: cross-coupled pair, bias mirror, varactors and tank capacitors
+.subckt crav_core D_P D_N S_P S_N T_P T_N VTUNE IREF IBUF VDD VSS
 
 * Pair gates take the secondary, not the drains. At the fundamental S_P moves
 * with D_P, while at both upper modes the secondary swings against the primary,
@@ -12,6 +12,8 @@ XMn D_N S_P TAIL VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.38p ad=6.38p ps=40.38
 * 0.3 um long, with 4.6 times the area of a minimum diode, to keep its flicker
 * noise out of the tail, which reaches the frequency through the pushing
 XMref IREF IREF VSS VSS sg13_lv_nmos w=4u l=0.3u ng=2 as=0.76p ad=0.43p ps=6.52u pd=3.22u
+* half the diode, so 125 uA for the LO buffer's own bias leg
+XMbuf IBUF IREF VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * about 3.4 mA, near where the pushing by the tail current crosses zero at tt
 XMtail TAIL IREF VSS VSS sg13_lv_nmos w=62u l=0.3u ng=31 as=12.8p ad=12.4p ps=80u pd=78u
 
@@ -37,4 +39,5 @@ Cw_t_p T_P VSS 2f
 Cw_t_n T_N VSS 2f
 Cw_tail TAIL VSS 5f
 Cw_iref IREF VSS 5f
+Cw_ibuf IBUF VSS 5f
 .ends crav_core

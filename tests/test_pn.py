@@ -168,6 +168,94 @@ def test_tail_noise_through_known_pushing(tmp_path):
     assert figures["pushing_ghz_per_ma"] == pytest.approx(push / 1e12, rel=1e-6)
 
 
+class CyclingTailOscillator(PushedTanhOscillator):
+    """The pushed tanh oscillator with a tail whose noise and current follow the swing.
+
+    At a bias point with x = V(P, N) / 0.3 V the tail sinks 2 mA (1 + x^2) and
+    makes a noise of amplitude 100 pA/sqrt(Hz) (1 + 3 x^2), from two resistors
+    that carry no DC current. Every bias point it is asked for is kept.
+    """
+
+    def __init__(self, folder):
+        super().__init__(folder)
+        self.biases = []
+
+    @staticmethod
+    def swing(bias):
+        return ((bias["p"] - bias["n"]) / 0.3) ** 2
+
+    @classmethod
+    def current(cls, bias):
+        return 2e-3 * (1 + cls.swing(bias))
+
+    @classmethod
+    def amplitude(cls, bias):
+        return 100e-12 * (1 + 3 * cls.swing(bias))
+
+    def frozen(self, bias, vtune):
+        self.biases.append(dict(bias))
+        current = self.current(bias)
+        resistance = 8 * pn.BOLTZMANN * 300.15 / self.amplitude(bias) ** 2
+        return TanhOscillator.frozen(self, bias, vtune) + (
+            f"Itail_p P 0 {current / 2}\nItail_n N 0 {current / 2}\n"
+            f"Rnoise_p P QUIET_P {resistance}\nVquiet_p QUIET_P 0 dc {bias['p']:.6f}\n"
+            f"Rnoise_n N QUIET_N {resistance}\nVquiet_n QUIET_N 0 dc {bias['n']:.6f}\n")
+
+
+def test_tail_noise_is_a_cycle_mean(tmp_path):
+    oscillator = CyclingTailOscillator(tmp_path)
+    figures = pn.estimate(oscillator, tmp_path, vtune=0.6)
+    assert len(oscillator.biases) == pn.BIAS_POINTS
+    amplitudes = np.array([oscillator.amplitude(bias) for bias in oscillator.biases])
+    currents = np.array([oscillator.current(bias) for bias in oscillator.biases])
+    assert figures["tail_ma"] == pytest.approx(1e3 * currents.mean(), rel=1e-3)
+    assert figures["tail_noise_pa"] == pytest.approx(1e12 * amplitudes.mean(), rel=1e-3)
+
+    gain = figures["pushing_ghz_per_ma"] * 1e12 * oscillator.iref
+    expected = pn.fm_dbc(gain, (amplitudes.mean() / currents.mean()) ** 2)
+    assert figures["pn_tail_dbc"] == pytest.approx(expected, abs=0.05)
+    # the swing must be large enough that the first bias point alone, or an rms, reads apart
+    first_only = pn.fm_dbc(gain, (amplitudes[0] / currents[0]) ** 2)
+    rms = pn.fm_dbc(gain, np.mean(amplitudes ** 2) / currents.mean() ** 2)
+    assert abs(first_only - expected) > 3
+    assert abs(rms - expected) > 0.3
+
+
+def test_tail_density_of_known_points():
+    # amplitudes 1 and 3 pA/sqrt(Hz) at 1 and 3 mA: a mean of 2 over 2, so 1e-18 /Hz
+    common = np.array([1e-24, 9e-24, 1e-24, 9e-24])
+    current = np.array([1e-3, 3e-3, 1e-3, 3e-3])
+    assert pn.tail_relative_density(common, current) == pytest.approx(1e-18, rel=1e-9)
+    assert pn.tail_relative_density(4 * common, current) == pytest.approx(4e-18, rel=1e-9)
+    assert pn.tail_relative_density(common, 2 * current) == pytest.approx(0.25e-18, rel=1e-9)
+    assert pn.tail_relative_density(common[::-1], current) == pytest.approx(1e-18, rel=1e-9)
+
+
+@pytest.mark.parametrize("common, current", [
+    (np.ones(16), np.ones(15)),
+    (np.ones(3), np.ones(3)),
+    (-np.ones(16), np.ones(16)),
+    (np.full(16, np.nan), np.ones(16)),
+    (np.ones(16), np.zeros(16)),
+    (np.ones(16), -np.ones(16)),
+])
+def test_garbled_tail_fails(common, current):
+    with pytest.raises(pn.EstimateError):
+        pn.tail_relative_density(common, current)
+
+
+class UnforcedOscillator(TanhOscillator):
+    """A frozen core that lost the source at its minus drain."""
+
+    def frozen(self, bias, vtune):
+        return super().frozen(bias, vtune).replace(f"Vforce_D_N N 0 dc {bias['n']:.6f}", "Rloose N 0 1k")
+
+
+def test_frozen_core_without_its_sources_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        pn.frozen_noise(UnforcedOscillator(tmp_path), tmp_path, [{"p": 0.1, "n": -0.1}], 0.6, 20e9)
+
+
 def test_resonance_conductance_picks_the_nearest_upward_zero():
     frequency = np.linspace(10e9, 80e9, 701)
     # two parallel resonances, 2 mS at 23 GHz and 5 mS at 60 GHz
