@@ -2,7 +2,7 @@ CRAV modes bench: drain admittance of the loaded tank over VTUNE
 .include $ROOT/spice/crav.sp
 .include $ROOT/spice/crav_divider.sp
 
-.param vt=0.6 iref=250u
+.param vt=0.6 iref=1m
 
 * supplies and references
 Vdd VDD 0 {vdd}
@@ -41,7 +41,7 @@ set wr_vecnames
 * The buffer mirrors the same node and is off in the second run too.
 foreach v 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1
   alterparam vt=$v
-  alterparam iref=250u
+  alterparam iref=1m
   reset
   ac dec 2000 10e9 130e9
   let zr = real(v(xdut.d_p) - v(xdut.d_n))

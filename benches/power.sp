@@ -10,7 +10,7 @@ CRAV power bench: test path off, then on
 Vdd VDD 0 {vdd}
 Vdvdd DVDD 0 {vdd}
 Vcc VCC 0 {vcc}
-Iref VDD IREF 250u
+Iref VDD IREF 1m
 Itest VCC ITEST PWL(0 0 {t_on} 0 {t_on+100p} 100u)
 Vtune VT 0 0.6
 Rtune VT VTUNE 50

@@ -12,7 +12,7 @@ Vdvdd DVDD 0 PWL(0 0 {tramp} {vdd})
 Vvcc VCC 0 PWL(0 0 {tramp} {vcc})
 Vtune vtune_source 0 PWL(0 0 {tramp} {vtune_mid})
 Rtune vtune_source VTUNE 50
-Iiref 0 IREF PWL(0 0 {tramp} 250u)
+Iiref 0 IREF PWL(0 0 {tramp} 1m)
 Iitest 0 ITEST PWL(0 0 {tramp} 100u)
 Rtest_en TEST_EN 0 1k
 

@@ -17,7 +17,7 @@ Vdvdd DVDD 0 {vdd}
 Vvcc VCC 0 {vcc}
 Vtune vtune_source 0 {vtune}
 Rtune vtune_source VTUNE 50
-Iiref 0 IREF 250u
+Iiref 0 IREF 1m
 Iitest 0 ITEST 100u
 Vtest_en test_en_source 0 {vdd}
 Rtest_en test_en_source TEST_EN 1k

@@ -13,7 +13,7 @@ Ikick xdut.d_n xdut.d_p dc 0 pwl(0 0 5p 1m 10p 0)
 Vdd VDD 0 {vdd}
 Vdvdd DVDD 0 {vdd}
 Vcc VCC 0 {vcc}
-Iref VDD IREF 250u
+Iref VDD IREF 1m
 Itest VCC ITEST 100u
 Vtune VT 0 {vt}
 Rtune VT VTUNE 50

@@ -11,7 +11,7 @@ Bburst xdut.d_n xdut.d_p I = 4m * sin(2 * pi * 52e9 * time) * (time < 0.6n)
 Vdd VDD 0 {vdd}
 Vdvdd DVDD 0 {vdd}
 Vcc VCC 0 {vcc}
-Iref VDD IREF 250u
+Iref VDD IREF 1m
 Itest VCC ITEST 100u
 Vtune VT 0 {vtune}
 Rtune VT VTUNE 50

@@ -122,7 +122,7 @@ class CravOscillator:
     plus = "xdut.d_p"
     minus = "xdut.d_n"
     bias_nodes = ["xdut.d_p", "xdut.d_n", "xdut.s_p", "xdut.s_n", "xdut.t_p", "xdut.t_n"]
-    iref = 250e-6
+    iref = 1e-3
     vtune_range = (0.1, 1.1)
     vtune_resistance = 50.0
     tuned = True
