@@ -1,6 +1,6 @@
 * crav_buffer: common-source LO buffer with its bias leg and load coil
 .subckt crav_buffer IN_P IN_N LO_P LO_N IBUF VDD VSS
-.param w0={2*3.14159265*23e9} lb=500p cload_w=6.3u
+.param w0={2*3.14159265*23e9} lb=500p cload_w=6.7u
 
 * bias leg
 * The core sinks IBUF from the pMOS diode, and the mirror copy feeds an nMOS

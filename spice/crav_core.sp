@@ -13,13 +13,13 @@ XMn D_N S_P TAIL VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.38p ad=6.38p ps=40.38
 * diode is large (1 mA into 32u x 0.6u) and every leg drops 0.1 V on rppd.
 * The resistors are widths of one 2.8 um long strip, 1 um per 4 um of channel.
 XMref IREF IREF SREF VSS sg13_lv_nmos w=32u l=0.6u ng=16 as=5.4p ad=4.8p ps=41.4u pd=36.8u
-XRref SREF VSS VSS rppd w=8u l=2.8u
+XRref SREF VSS VSS rppd w=8u l=5.6u
 * 125 uA for the LO buffer's own bias leg
 XMbuf IBUF IREF SBUF VSS sg13_lv_nmos w=4u l=0.6u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
-XRbuf SBUF VSS VSS rppd w=1u l=2.8u
+XRbuf SBUF VSS VSS rppd w=1u l=5.6u
 * 3.9 mA tail
-XMtail TAIL IREF STAIL VSS sg13_lv_nmos w=124u l=0.6u ng=62 as=19.2p ad=18.6p ps=147.2u pd=142.6u
-XRtail STAIL VSS VSS rppd w=31u l=2.8u
+XMtail TAIL IREF STAIL VSS sg13_lv_nmos w=104u l=0.6u ng=52 as=15.9p ad=15.6p ps=122.9u pd=119.6u
+XRtail STAIL VSS VSS rppd w=26u l=5.6u
 
 * varactors, inversion mode
 * 20u x 0.5u gives 14% tuning with C2, L 0.5u keeps Q near 40 at 23 GHz
