@@ -148,3 +148,38 @@ corner, so a fixed tail current cannot hold it. The phase_noise row stays
 open at ss_cold. What remains to try is a tail current that follows the
 amplitude (an amplitude loop), or varactors biased where their mean
 capacitance depends less on the swing.
+
+Phase noise: the buffer's own bias leg changed nothing at ss_cold
+-----------------------------------------------------------------
+
+The LO buffer took its gate bias from the IREF node, so any change to the
+reference diode moved the buffer current. The core now sinks IBUF (125 uA)
+through a copy of the diode, and the buffer mirrors it into a diode with one
+finger of its pair. At the same time the estimate began to read the tail's
+noise and current at all 16 bias points and to use the cycle mean of the noise
+amplitude over the mean current. The pn bench at ss_cold (schematic) gave
+-94.6 dBc/Hz, with tank -112.3, devices -110.9, VTUNE source -111.2 and tail
+-94.9 dBc/Hz, and the same pushing as before (-1.48 GHz/mA). The tail's noise
+was 239 pA/sqrt(Hz) on 3.50 mA, almost all of it the diode's flicker.
+
+Phase noise: degenerated mirror, varactor oxide over the limit
+--------------------------------------------------------------
+
+IREF went to 1 mA, the diode to 32 um by 0.6 um, the tail to 124 um by 0.6 um,
+and every leg of the mirror got 0.1 V of rppd in its source. The pn bench at
+ss_cold (schematic) gave -103.4 dBc/Hz, with tank -112.9, devices -111.4,
+VTUNE source -111.8 and tail -105.8 dBc/Hz. The tail's noise fell to
+50 pA/sqrt(Hz) on 3.61 mA and the pushing to -0.52 GHz/mA.
+
+The tail now held 3.8 mA at ff_hot as well, and the vco bench read
+peak_oxide_v = 1.70 V at ff_hot and VTUNE 0.1 V, on the varactors. At that
+corner the oxide follows the tail current closely (1.60 V with IREF at
+0.8 mA), while lo_vppd falls with it (0.57 V at 0.8 mA). The tail was cut to
+104 um with a nominal 3.25 mA, the degeneration raised to 0.2 V to win back
+the tail's noise, and the buffer's centring capacitor went from 6.3 um to
+6.7 um to lift the LO at the bottom of the band. The vco bench then gave
+1.61 V at ff_hot and a lowest lo_vppd of 0.73 V (ff_hot, VTUNE 0.1 V). The pn
+bench at ss_cold gave -104.3 dBc/Hz, with tank -110.8, devices -110.0, VTUNE
+source -110.2 and tail -110.5 dBc/Hz (2.95 mA, 29 pA/sqrt(Hz),
+-0.43 GHz/mA). At tt it gave -103.9 dBc/Hz and at ff_hot -102.0 dBc/Hz, where
+tank and devices now lead, because the amplitude is held down for the oxide.

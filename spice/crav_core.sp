@@ -4,21 +4,21 @@
 * Pair gates take the secondary, not the drains. At the fundamental S_P moves
 * with D_P, while at both upper modes the secondary swings against the primary,
 * so the pair damps those modes instead of growing them.
-* 32u gives a start-up loop gain of about 3 with the 3.4 mA tail
+* 32u gives a start-up loop gain of about 3 with the 3.25 mA tail
 XMp D_P S_N TAIL VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.38p ad=6.38p ps=40.38u pd=40.38u
 XMn D_N S_P TAIL VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.38p ad=6.38p ps=40.38u pd=40.38u
 
 * bias mirror
-* The mirror's flicker noise reaches the frequency through the pushing, so the
-* diode is large (1 mA into 32u x 0.6u) and every leg drops 0.1 V on rppd.
-* The resistors are widths of one 2.8 um long strip, 1 um per 4 um of channel.
+* The mirror's noise reaches the frequency through the pushing, so the diode
+* is large (1 mA into 32u x 0.6u) and every leg drops 0.2 V on rppd. The
+* resistors are 5.6 um long, 1 um wide for every 4 um of channel.
 XMref IREF IREF SREF VSS sg13_lv_nmos w=32u l=0.6u ng=16 as=5.4p ad=4.8p ps=41.4u pd=36.8u
 XRref SREF VSS VSS rppd w=8u l=5.6u
 * 125 uA for the LO buffer's own bias leg
 XMbuf IBUF IREF SBUF VSS sg13_lv_nmos w=4u l=0.6u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
 XRbuf SBUF VSS VSS rppd w=1u l=5.6u
-* 3.9 mA tail
-XMtail TAIL IREF STAIL VSS sg13_lv_nmos w=104u l=0.6u ng=52 as=15.9p ad=15.6p ps=122.9u pd=119.6u
+* 3.25 mA tail, which holds the varactors' oxide at ff_hot under 1.65 V
+XMtail TAIL IREF STAIL VSS sg13_lv_nmos w=104u l=0.6u ng=52 as=16.2p ad=15.6p ps=124.2u pd=119.6u
 XRtail STAIL VSS VSS rppd w=26u l=5.6u
 
 * varactors, inversion mode
