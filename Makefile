@@ -59,12 +59,18 @@ build/layout/crav_core.gds: layout/crav_core.tcl
 sta:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
-test: deps rtl
-	$(PYTHON) -m pytest -q tests
-	signoff run signoff/crav.toml
+# Both configurations run even when the first fails, so one CI run shows both.
+SIGNOFF_ALL = status=0; \
+	signoff run signoff/crav_core.toml || status=1; \
+	signoff run signoff/crav.toml || status=1; \
+	exit $$status
 
-signoff: deps rtl
-	signoff run signoff/crav.toml
+test: deps rtl build/layout/crav_core.gds
+	$(PYTHON) -m pytest -q tests
+	@$(SIGNOFF_ALL)
+
+signoff: deps rtl build/layout/crav_core.gds
+	@$(SIGNOFF_ALL)
 
 clean:
 	rm -rf build
