@@ -6,18 +6,18 @@ set pair_w 2.0
 set pair_l 0.13
 set pair_fingers 16
 set mirror_w 2.0
-set mirror_l 0.3
-set tail_fingers 31
-set ref_fingers 2
+set mirror_l 0.6
+set tail_fingers 52
+set ref_fingers 16
 set buf_fingers 2
 set var_w 1.0
 set var_l 0.5
 set var_fingers 20
-set res_l 1.0
-set ref_res_w 0.65
-set buf_res_w 0.65
-set tail_res_w 1.8
-set tail_res_count 5
+set res_l 5.6
+set ref_res_w 8.0
+set buf_res_w 1.0
+set tail_res_w 26.0
+set tail_res_strips 3
 set c1_side 4.8
 set c2_side 6.7
 set c3_side 6.1
@@ -27,7 +27,8 @@ set half_width 5.7
 set out_dir [expr {[info exists env(CRAV_LAYOUT_DIR)] ? $env(CRAV_LAYOUT_DIR) : "build/layout"}]
 
 set trunk_x [dict create VSS 5.45 S 4.7 D 4.05 TAIL 0.0 IREF -1.6 IBUF 1.6 \
-    STAIL 3.0 SREF -0.8 SBUF 0.8]
+    STAIL 3.0 SREF -0.8 SBUF -4.5]
+set res_gap 1.0
 set trunk_width 0.36
 
 # helpers
@@ -343,38 +344,51 @@ set devices [dict create \
     vn   {source VTUNE drain VTUNE gate S_N side top} \
 ]
 
-# source resistors of the mirror: the tail's in one row, the reference and
-# the buffer copy side by side in the next
+# source resistors of the mirror
+# The tail's is too wide for the core, so it is drawn as parallel strips, one
+# row each, which LVS merges back into one device. The buffer copy's sits at
+# the left of the reference's, under its own trunk.
 set y 0.0
 set y [tap_strip $y]
 set res_bottom [expr {$y + 0.5}]
-set y [res_row rtail $res_bottom $res_l [list [list STAIL $tail_res_count $tail_res_w 0.0]]]
+set y [expr {$res_bottom - 0.75}]
+# Strip widths are kept on a 10 nm grid and add up to the tail's w exactly.
+for {set r 1} {$r <= $tail_res_strips} {incr r} {
+    set edge [expr {round(100.0 * $tail_res_w * $r / $tail_res_strips)}]
+    set last [expr {round(100.0 * $tail_res_w * ($r - 1) / $tail_res_strips)}]
+    set strip_w [format %.2f [expr {($edge - $last) / 100.0}]]
+    set y [res_row rtail$r [expr {$y + 0.75}] $res_l [list [list STAIL 1 $strip_w 0.0]]]
+}
+set bias_width [expr {$buf_res_w + $res_gap + $ref_res_w}]
+set buf_x [expr {-$bias_width / 2.0 + $buf_res_w / 2.0}]
+set ref_x [expr {$bias_width / 2.0 - $ref_res_w / 2.0}]
 set y [res_row rbias [expr {$y + 0.75}] $res_l [list \
-    [list SREF 1 $ref_res_w [dict get $trunk_x SREF]] \
-    [list SBUF 1 $buf_res_w [dict get $trunk_x SBUF]]]]
+    [list SBUF 1 $buf_res_w $buf_x] \
+    [list SREF 1 $ref_res_w $ref_x]]]
 set y [tap_strip [expr {$y + 0.5}]]
 
-# tail mirror: four rows of tail fingers about a middle row that holds the
-# reference, flanked by the halves of the buffer copy
-set tail_rows [list]
-set left $tail_fingers
-for {set r 4} {$r > 0} {incr r -1} {
+# tail mirror: three rows of tail fingers below and three above two middle
+# rows, where the halves of the reference and of the buffer copy sit crosswise
+if {$tail_fingers % 2 || $ref_fingers % 2 || $buf_fingers % 2} {
+    error "the mirror's finger counts must be even"
+}
+set lower [list]
+set left [expr {$tail_fingers / 2}]
+for {set r 3} {$r > 0} {incr r -1} {
     set count [expr {($left + $r - 1) / $r}]
-    lappend tail_rows $count
+    lappend lower $count
     incr left -$count
 }
-if {$buf_fingers % 2 == 0} {
-    set half [lrepeat [expr {$buf_fingers / 2}] buf]
-    set middle [list $half [lrepeat $ref_fingers ref] $half]
-} else {
-    set middle [list [lrepeat $buf_fingers buf] [lrepeat $ref_fingers ref]]
+set ref_half [lrepeat [expr {$ref_fingers / 2}] ref]
+set buf_half [lrepeat [expr {$buf_fingers / 2}] buf]
+set mirror_rows [list]
+foreach count $lower {
+    lappend mirror_rows [list [list dummy {*}[lrepeat $count tail] dummy]]
 }
-set mirror_rows [list \
-    [list [list dummy {*}[lrepeat [lindex $tail_rows 0] tail] dummy]] \
-    [list [list dummy {*}[lrepeat [lindex $tail_rows 1] tail] dummy]] \
-    $middle \
-    [list [list dummy {*}[lrepeat [lindex $tail_rows 2] tail] dummy]] \
-    [list [list dummy {*}[lrepeat [lindex $tail_rows 3] tail] dummy]]]
+lappend mirror_rows [list $buf_half $ref_half] [list $ref_half $buf_half]
+foreach count [lreverse $lower] {
+    lappend mirror_rows [list [list dummy {*}[lrepeat $count tail] dummy]]
+}
 set mirror_bottom [expr {$y + 0.3}]
 set index 0
 foreach islands $mirror_rows {
@@ -442,11 +456,13 @@ trunk TAIL 0.0 $mirror_bottom [expr {$pair_top + $reach}]
 trunk VTUNE 0.0 [expr {$var_bottom - $reach}] [expr {$var_top + $reach}]
 trunk IREF [dict get $trunk_x IREF] 0.0 [expr {$mirror_top + $reach}]
 trunk IBUF [dict get $trunk_x IBUF] 0.0 [expr {$mirror_top + $reach}]
+# The source trunks stop at the last mirror row, as they have no gate bar to
+# reach. SBUF's would otherwise run into D_P's, 0.45 um beside it.
 foreach net {SREF SBUF} {
-    trunk $net [dict get $trunk_x $net] $res_bottom [expr {$mirror_top + $reach}]
+    trunk $net [dict get $trunk_x $net] $res_bottom $mirror_top
 }
 foreach side {-1 1} {
-    trunk STAIL [expr {$side * [dict get $trunk_x STAIL]}] $res_bottom [expr {$mirror_top + $reach}]
+    trunk STAIL [expr {$side * [dict get $trunk_x STAIL]}] $res_bottom $mirror_top
 }
 foreach net {D_P D_N} {
     trunk $net [trunk_of $net 0] [expr {$pair_bottom - $reach}] [expr {$c1_y + 0.5}]

@@ -32,7 +32,7 @@ def main():
     view.set_config("text-visible", "true")
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
     view.zoom_box(box)
-    height = 1200
+    height = 2400
     width = int(height * box.width() / box.height())
     view.save_image(str(PNG), width, height)
     size = PNG.stat().st_size
