@@ -34,14 +34,4 @@ XC2 S_P S_N cap_cmim w=6.7u l=6.7u
 * C3 57 fF puts L3C3 near 79 GHz, above 3f0
 XC3 T_P T_N cap_cmim w=6.1u l=6.1u
 
-* estimated wire loads
-Cw_d_p D_P VSS 3f
-Cw_d_n D_N VSS 3f
-Cw_s_p S_P VSS 3f
-Cw_s_n S_N VSS 3f
-Cw_t_p T_P VSS 2f
-Cw_t_n T_N VSS 2f
-Cw_tail TAIL VSS 5f
-Cw_iref IREF VSS 5f
-Cw_ibuf IBUF VSS 5f
 .ends crav_core
