@@ -1,8 +1,11 @@
 CRAV divider and converter at 26 GHz, small and largest LO, TEST_EN low-high-low
 .include $ROOT/spice/crav_divider.sp
 
-.param fin=26g
-.options method=gear reltol=1e-4
+.param fin=26g kick=10u
+* With every sink off at t = 0 the operating point needs more than the default
+* 100 iterations in the cold, and ngspice would otherwise fall back to a
+* transient operating point without saying so in the figures.
+.options method=gear reltol=1e-4 itl1=1000
 
 * supplies, one VCC source a drive so the currents can be told apart
 Vvcc_low VCC_LOW 0 {vcc}
@@ -45,6 +48,35 @@ Cw_high_n HIGH_DIV_N 0 10f
 Cw_high_clk HIGH_CLK 0 10f
 * counter clock pin, the kit's clock buffer
 Xhigh_pin HIGH_PIN HIGH_CLK DVDD_HIGH 0 sg13g2_buf_1
+
+* latch start
+* Each latch output pair gets 10 uA towards Q_P high from TEST_EN's rise until
+* the latches have resolved (3.4 ns at ss_cold). Without it every latch
+* starts balanced and takes its side from the solver's residue.
+Ikick_low_m1 xlow_div.m1_n xlow_div.m1_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_low_s1 xlow_div.s1_n xlow_div.s1_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_low_m2 xlow_div.m2_n xlow_div.m2_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_low_s2 xlow_div.s2_n xlow_div.s2_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_low_m3 xlow_div.m3_n xlow_div.m3_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_low_s3 xlow_div.s3_n xlow_div.s3_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_low_m4 xlow_div.m4_n xlow_div.m4_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_low_s4 xlow_div.s4_n xlow_div.s4_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_low_m5 xlow_div.m5_n xlow_div.m5_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_low_s5 xlow_div.s5_n xlow_div.s5_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_low_m6 xlow_div.m6_n xlow_div.m6_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_low_s6 LOW_DIV_N LOW_DIV_P pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_high_m1 xhigh_div.m1_n xhigh_div.m1_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_high_s1 xhigh_div.s1_n xhigh_div.s1_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_high_m2 xhigh_div.m2_n xhigh_div.m2_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_high_s2 xhigh_div.s2_n xhigh_div.s2_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_high_m3 xhigh_div.m3_n xhigh_div.m3_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_high_s3 xhigh_div.s3_n xhigh_div.s3_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_high_m4 xhigh_div.m4_n xhigh_div.m4_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_high_s4 xhigh_div.s4_n xhigh_div.s4_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_high_m5 xhigh_div.m5_n xhigh_div.m5_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_high_s5 xhigh_div.s5_n xhigh_div.s5_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_high_m6 xhigh_div.m6_n xhigh_div.m6_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_high_s6 HIGH_DIV_N HIGH_DIV_P pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
 
 .control
 set num_threads=1
