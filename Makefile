@@ -9,7 +9,7 @@ K13 ?= 0.30
 K23 ?= 0.25
 RUN = $(PYTHON) -m crav.run
 
-.PHONY: all deps rtl tank tune pn count core-pex sta test signoff clean
+.PHONY: all deps rtl tank tune pn count crossings core-pex sta test signoff clean
 
 all: rtl
 
@@ -38,6 +38,10 @@ pn: deps
 
 count: deps rtl
 	$(RUN) top --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(or $(VTUNE),0.6)"
+
+# Outside CI: the shortest benches at the corner crossings, into doc/crossings.rst
+crossings: deps
+	$(PYTHON) -m crav.crossings -j 2
 
 core-pex sta:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
