@@ -152,6 +152,7 @@ def run_job(bench, corner):
         handle.write(f"{' '.join(command)}\nfrom {git_state()}\n")
         handle.flush()
         code = subprocess.call(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        handle.write(f"exit {code}\n")
     print(f"crossings: {bench} at {corner} exit {code}", flush=True)
     return code
 
@@ -193,10 +194,13 @@ def corner_rows(corners, names):
     return rows
 
 
-def made_from(out, bench, corner):
+def sim_record(out, bench, corner):
+    """The commit that a job ran from and the exit code of its signoff sim, from the job's own log."""
     log = out / f"{bench}-{corner}.sim.log"
     lines = log.read_text().splitlines() if log.exists() else []
-    return lines[1][len("from "):] if len(lines) > 1 and lines[1].startswith("from ") else "an unknown commit"
+    source = lines[1][len("from "):] if len(lines) > 1 and lines[1].startswith("from ") else "an unknown commit"
+    code = lines[-1][len("exit "):] if lines and lines[-1].startswith("exit ") else "unknown"
+    return source, code
 
 
 def collect(out, jobs):
@@ -208,7 +212,11 @@ def collect(out, jobs):
         except FigureError:
             absent.append((bench, corner))
             continue
-        sources.add(made_from(out, bench, corner))
+        source, code = sim_record(out, bench, corner)
+        sources.add(source)
+        if code != "0":
+            misses.append(f"signoff sim of the {bench} bench at {corner} ended with exit code {code} "
+                          f"(build/crossings/{bench}-{corner}.sim.log).")
         for label, log, figures, fallback in runs:
             where = str(log.relative_to(ROOT) if log.is_relative_to(ROOT) else log)
             if fallback:
@@ -266,9 +274,16 @@ def write_report(out, jobs, corners, path):
         "Results",
         "-------",
         "",
-        "Each row names the ngspice log that printed the figure. The vco bench runs at VTUNE 0.1",
-        "and 1.1 V. The peak oxide target of 1.65 V is our own. The others are the rows named in",
-        "the list of misses.",
+        "Each figure is held to the specification's row at the crossing, or to our own target.",
+        "",
+    ]
+    lines += table(("Bench", "Figure", "Unit", "Target", "Row"),
+                   [(bench, target.figure, target.unit, target.bound(), target.row or "-")
+                    for bench, targets in TARGETS.items() for target in targets])
+    lines += [
+        "",
+        "The vco bench runs at VTUNE 0.1 and 1.1 V. Each row below names the ngspice log that",
+        "printed the figure.",
         "",
     ]
     lines += table(("Bench", "Corner", "Run", "Figure", "Value", "Unit", "Target", "Verdict", "Log"), rows) if rows \

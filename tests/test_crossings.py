@@ -85,3 +85,18 @@ def test_every_job_has_a_corner_and_a_target():
     corners = crossings.load_corners()
     for bench, corner in crossings.JOBS:
         assert corner in corners and bench in crossings.TARGETS
+
+
+def test_failed_sim_is_a_miss(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    out = tmp_path / "out"
+    run = out / "divider-ss_hot" / "spec" / "divider" / "ss_hot"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("vce_max_v = 1.2\nratio = 64.01\n")
+    (out / "divider-ss_hot.sim.log").write_text("signoff sim ...\nfrom commit abc1234\nexit 1\n")
+    corners = {"ss_hot": {"name": "ss_hot", "process": "ss", "vdd": 1.08, "temp": 105,
+                          "params": {"vcc": 2.25}}}
+    misses, _ = crossings.write_report(out, [("divider", "ss_hot")], corners, tmp_path / "crossings.rst")
+    assert misses == ["signoff sim of the divider bench at ss_hot ended with exit code 1 "
+                      "(build/crossings/divider-ss_hot.sim.log)."]
+    assert "commit abc1234" in (tmp_path / "crossings.rst").read_text()
