@@ -310,6 +310,7 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", default=[], help="only this bench (repeatable)")
     parser.add_argument("--corner", action="append", default=[], help="only this crossing (repeatable)")
     parser.add_argument("--short", action="store_true", help="only the short list")
+    parser.add_argument("--missing", action="store_true", help="only jobs without a finished run")
     parser.add_argument("--report-only", action="store_true", help="write the report from earlier runs")
     parser.add_argument("-j", "--jobs", type=int, default=2, choices=(1, 2))
     args = parser.parse_args(argv)
@@ -319,6 +320,8 @@ def main(argv=None):
     if unknown:
         raise SystemExit(f"crossings: {CONFIG} lacks {', '.join(sorted(unknown))}")
     jobs = pick_jobs(set(args.bench), set(args.corner), args.short)
+    if args.missing:
+        jobs = [job for job in jobs if sim_record(ROOT / OUT, *job)[1] == "unknown"]
 
     if not args.report_only:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
