@@ -123,14 +123,16 @@ def read_job(out, bench, corner):
     names = [target.figure for target in TARGETS[bench]]
     runs = []
     for label, folder in folders:
-        log = folder / "run.log"
-        text = log.read_text(errors="replace") if log.exists() else ""
+        # a bench's post script prints its figures into post.log
+        logs = [log for log in (folder / "run.log", folder / "post.log") if log.exists()]
+        texts = [log.read_text(errors="replace") for log in logs]
         try:
-            figures = parse_figures(text, names)
+            figures = parse_figures("\n".join(texts), names)
         except FigureError as error:
             figures = str(error)
-        fallback = "Transient op started" in text
-        runs.append((label, log, figures, fallback))
+        fallback = any("Transient op started" in text for text in texts)
+        printed_in = logs[-1] if logs else folder / "run.log"
+        runs.append((label, printed_in, figures, fallback))
     return runs
 
 
@@ -207,12 +209,15 @@ def collect(out, jobs):
     """Result rows, misses, jobs without results and the commits that the runs were made from."""
     rows, misses, absent, sources = [], [], [], set()
     for bench, corner in jobs:
+        source, code = sim_record(out, bench, corner)
         try:
             runs = read_job(out / f"{bench}-{corner}", bench, corner)
         except FigureError:
+            runs = []
+        # a job still running, or stopped before signoff sim returned, has no exit code yet
+        if not runs or code == "unknown":
             absent.append((bench, corner))
             continue
-        source, code = sim_record(out, bench, corner)
         sources.add(source)
         if code != "0":
             misses.append(f"signoff sim of the {bench} bench at {corner} ended with exit code {code} "
@@ -233,11 +238,11 @@ def collect(out, jobs):
                 if target.low is None and target.high is None:
                     verdict = "-"
                 unit = f" {target.unit}" if target.unit else ""
-                rows.append((bench, corner, label or "-", target.figure, f"{value:.4g}", target.unit,
+                rows.append((bench, corner, label or "-", target.figure, f"{value:.5g}", target.unit,
                              target.bound(), verdict, where))
                 if verdict == "missed":
                     misses.append(f"{target.figure} of the {bench} bench at {corner}"
-                                  f"{' ' + label if label else ''} is {value:.4g}{unit}, "
+                                  f"{' ' + label if label else ''} is {value:.5g}{unit}, "
                                   f"against {target.bound()}{unit} ({target.row}).")
     return rows, misses, absent, sorted(sources)
 
@@ -291,7 +296,7 @@ def write_report(out, jobs, corners, path):
     lines += ["", "Misses", "------", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["Every figure that was run meets its target."]
     if absent:
-        lines += ["", "Not run", "-------", "", "These benches have no results in build/crossings yet:", ""]
+        lines += ["", "Not run", "-------", "", "These benches have no finished run in build/crossings:", ""]
         lines += [f"- {bench} at {corner}" for bench, corner in absent]
     path.write_text("\n".join(lines) + "\n")
     return misses, absent

@@ -53,6 +53,7 @@ def test_report_names_the_log_and_the_miss(tmp_path, monkeypatch):
         run = tmp_path / "out" / "vco-ss_hot" / "spec" / "vco" / f"ss_hot_{label}"
         run.mkdir(parents=True)
         (run / "run.log").write_text(f"lo_vppd = {swing}\nf0_ghz = 21.3\npeak_oxide_v = 1.7\n")
+    (tmp_path / "out" / "vco-ss_hot.sim.log").write_text("signoff sim ...\nfrom commit abc1234\nexit 0\n")
     corners = {"ss_hot": {"name": "ss_hot", "process": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs",
                           "vdd": 1.08, "temp": 105, "params": {"vcc": 2.25}}}
     report = tmp_path / "crossings.rst"
@@ -72,6 +73,7 @@ def test_garbled_run_is_reported_missing(tmp_path, monkeypatch):
     run = tmp_path / "out" / "divider-ss_hot" / "spec" / "divider" / "ss_hot"
     run.mkdir(parents=True)
     (run / "run.log").write_text("vce_max_v = 1.2\nratio = 6x\nTransient op started\n")
+    (tmp_path / "out" / "divider-ss_hot.sim.log").write_text("signoff sim ...\nfrom commit abc1234\nexit 0\n")
     corners = {"ss_hot": {"name": "ss_hot", "process": "ss", "vdd": 1.08, "temp": 105,
                           "params": {"vcc": 2.25}}}
     misses, absent = crossings.write_report(tmp_path / "out", [("divider", "ss_hot")], corners,
@@ -100,3 +102,25 @@ def test_failed_sim_is_a_miss(tmp_path, monkeypatch):
     assert misses == ["signoff sim of the divider bench at ss_hot ended with exit code 1 "
                       "(build/crossings/divider-ss_hot.sim.log)."]
     assert "commit abc1234" in (tmp_path / "crossings.rst").read_text()
+
+
+def test_post_script_figures_come_from_post_log(tmp_path):
+    run = tmp_path / "modes-ss_hot" / "spec" / "modes" / "ss_hot"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
+    (run / "post.log").write_text("bracket_margin_pct = 9.5269\ngrowth_ratio = -3.29\n")
+    [(label, log, figures, fallback)] = crossings.read_job(tmp_path / "modes-ss_hot", "modes", "ss_hot")
+    assert (label, log.name, figures, fallback) == ("", "post.log", {"bracket_margin_pct": 9.5269}, False)
+
+
+def test_unfinished_job_counts_as_not_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    out = tmp_path / "out"
+    run = out / "startup-ss_hot" / "spec" / "startup" / "ss_hot"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("Initial Transient Solution\n")
+    (out / "startup-ss_hot.sim.log").write_text("signoff sim ...\nfrom commit abc1234\n")
+    corners = {"ss_hot": {"name": "ss_hot", "process": "ss", "vdd": 1.08, "temp": 105,
+                          "params": {"vcc": 2.25}}}
+    misses, absent = crossings.write_report(out, [("startup", "ss_hot")], corners, tmp_path / "crossings.rst")
+    assert (misses, absent) == ([], [("startup", "ss_hot")])
