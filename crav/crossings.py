@@ -35,6 +35,15 @@ class Target:
             return False
         return True
 
+    def margin(self, value):
+        """Distance to the nearer bound, negative when missed; None for a printed figure."""
+        margins = []
+        if self.low is not None:
+            margins.append(value - self.low)
+        if self.high is not None:
+            margins.append(self.high - value)
+        return min(margins) if margins else None
+
     def bound(self):
         if self.low is not None and self.high is not None:
             return f"{self.low:g} to {self.high:g}"
@@ -228,7 +237,7 @@ def collect(out, jobs):
                 misses.append(f"The {bench} bench at {corner}{' ' + label if label else ''} took its "
                               "operating point from the transient fallback.")
             if isinstance(figures, str):
-                rows.append((bench, corner, label or "-", "-", "none", "", "-", "missing", where))
+                rows.append((bench, corner, label or "-", "-", "none", "", "-", "-", "missing", where))
                 misses.append(f"The {bench} bench at {corner}{' ' + label if label else ''} gave no "
                               f"figures ({figures}).")
                 continue
@@ -238,8 +247,9 @@ def collect(out, jobs):
                 if target.low is None and target.high is None:
                     verdict = "-"
                 unit = f" {target.unit}" if target.unit else ""
+                margin = target.margin(value)
                 rows.append((bench, corner, label or "-", target.figure, f"{value:.5g}", target.unit,
-                             target.bound(), verdict, where))
+                             target.bound(), "-" if margin is None else f"{margin:.3g}", verdict, where))
                 if verdict == "missed":
                     misses.append(f"{target.figure} of the {bench} bench at {corner}"
                                   f"{' ' + label if label else ''} is {value:.5g}{unit}, "
@@ -287,11 +297,12 @@ def write_report(out, jobs, corners, path):
                     for bench, targets in TARGETS.items() for target in targets])
     lines += [
         "",
-        "The vco bench runs at VTUNE 0.1 and 1.1 V. Each row below names the ngspice log that",
-        "printed the figure.",
+        "The vco bench runs at VTUNE 0.1 and 1.1 V. The margin is the distance to the nearer",
+        "bound in the figure's unit, negative for a miss. Each row names the log that printed",
+        "the figure.",
         "",
     ]
-    lines += table(("Bench", "Corner", "Run", "Figure", "Value", "Unit", "Target", "Verdict", "Log"), rows) if rows \
+    lines += table(("Bench", "Corner", "Run", "Figure", "Value", "Unit", "Target", "Margin", "Verdict", "Log"), rows) if rows \
         else ["No run has finished yet."]
     lines += ["", "Misses", "------", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["Every figure that was run meets its target."]

@@ -124,3 +124,12 @@ def test_unfinished_job_counts_as_not_run(tmp_path, monkeypatch):
                           "params": {"vcc": 2.25}}}
     misses, absent = crossings.write_report(out, [("startup", "ss_hot")], corners, tmp_path / "crossings.rst")
     assert (misses, absent) == ([], [("startup", "ss_hot")])
+
+
+@pytest.mark.parametrize("value, margin", [(63.902, 0.002), (64.09, 0.01), (64.2, -0.1), (63.7, -0.2)])
+def test_margin_is_to_the_nearer_bound(value, margin):
+    assert crossings.Target("ratio", "", low=63.9, high=64.1).margin(value) == pytest.approx(margin)
+
+
+def test_printed_figure_has_no_margin():
+    assert crossings.Target("f0_ghz", "GHz").margin(23.0) is None
