@@ -27,6 +27,7 @@ class Target:
     low: float | None = None
     high: float | None = None
     row: str = ""
+    close: float = 0.0
 
     def met(self, value):
         if self.low is not None and value < self.low:
@@ -54,22 +55,23 @@ class Target:
         return "none"
 
 
+# close: a met figure nearer than this to its bound is listed as a narrow margin
 TARGETS = {
     "vco": (
-        Target("lo_vppd", "Vppd", low=0.6, row="lo_swing"),
+        Target("lo_vppd", "Vppd", low=0.6, row="lo_swing", close=0.03),
         Target("f0_ghz", "GHz"),
-        Target("peak_oxide_v", "V", high=1.65, row="own target"),
+        Target("peak_oxide_v", "V", high=1.65, row="own target", close=0.03),
     ),
     "tune": (
-        Target("f_min_ghz", "GHz", high=22.5, row="coverage_low"),
-        Target("f_max_ghz", "GHz", low=23.5, row="coverage_high"),
+        Target("f_min_ghz", "GHz", high=22.5, row="coverage_low", close=0.1),
+        Target("f_max_ghz", "GHz", low=23.5, row="coverage_high", close=0.1),
     ),
-    "modes": (Target("bracket_margin_pct", "%", low=0, row="modes_bracket"),),
+    "modes": (Target("bracket_margin_pct", "%", low=0, row="modes_bracket", close=2),),
     "divider": (
-        Target("vce_max_v", "V", high=1.5, row="divider_vce"),
-        Target("ratio", "", low=63.9, high=64.1, row="divider_mismatch"),
+        Target("vce_max_v", "V", high=1.5, row="divider_vce", close=0.05),
+        Target("ratio", "", low=63.9, high=64.1, row="divider_mismatch", close=0.01),
     ),
-    "startup": (Target("t90_ns", "ns", high=15, row="startup"),),
+    "startup": (Target("t90_ns", "ns", high=15, row="startup", close=1),),
 }
 
 # crossing groups, as named in crossings/crossings.toml
@@ -173,16 +175,36 @@ def load_corners(config=ROOT / CONFIG):
     return {corner["name"]: corner for corner in data.get("corner", [])}
 
 
-def git_state():
+DESIGN = ("spice", "benches", "signoff", "crossings")
+
+
+def design_commit(commit="HEAD"):
+    """The last commit at or before this one that changed a design file."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "crossings",
-                                "signoff"], cwd=ROOT, capture_output=True, text=True,
-                               check=True).stdout.strip()
+        return subprocess.run(["git", "log", "-1", "--format=%h", commit, "--", *DESIGN], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip() or None
     except (OSError, subprocess.CalledProcessError):
+        return None
+
+
+def git_state():
+    commit = design_commit()
+    if commit is None:
         return "an unknown commit"
+    try:
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", *DESIGN], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        dirty = "unknown"
     return f"commit {commit}" + (" with local changes" if dirty else "")
+
+
+def normalized(source):
+    """A recorded 'commit X' as the design commit that X ran, so script-only commits do not count."""
+    match = re.fullmatch(r"commit (\w+)(.*)", source)
+    if not match:
+        return source
+    return f"commit {design_commit(match.group(1)) or match.group(1)}{match.group(2)}"
 
 
 def table(header, rows):
@@ -216,7 +238,7 @@ def sim_record(out, bench, corner):
 
 def collect(out, jobs):
     """Result rows, misses, jobs without results and the commits that the runs were made from."""
-    rows, misses, absent, sources = [], [], [], set()
+    rows, misses, narrow, absent, sources = [], [], [], [], set()
     for bench, corner in jobs:
         source, code = sim_record(out, bench, corner)
         try:
@@ -227,7 +249,7 @@ def collect(out, jobs):
         if not runs or code == "unknown":
             absent.append((bench, corner))
             continue
-        sources.add(source)
+        sources.add(normalized(source))
         if code != "0":
             misses.append(f"signoff sim of the {bench} bench at {corner} ended with exit code {code} "
                           f"(build/crossings/{bench}-{corner}.sim.log).")
@@ -250,15 +272,19 @@ def collect(out, jobs):
                 margin = target.margin(value)
                 rows.append((bench, corner, label or "-", target.figure, f"{value:.5g}", target.unit,
                              target.bound(), "-" if margin is None else f"{margin:.3g}", verdict, where))
+                if verdict == "met" and margin < target.close:
+                    narrow.append(f"{target.figure} of the {bench} bench at {corner}"
+                                  f"{' ' + label if label else ''} is {value:.5g}{unit}, within "
+                                  f"{margin:.2g}{unit} of {target.bound()}{unit}.")
                 if verdict == "missed":
                     misses.append(f"{target.figure} of the {bench} bench at {corner}"
                                   f"{' ' + label if label else ''} is {value:.5g}{unit}, "
                                   f"against {target.bound()}{unit} ({target.row}).")
-    return rows, misses, absent, sorted(sources)
+    return rows, misses, narrow, absent, sorted(sources)
 
 
 def write_report(out, jobs, corners, path):
-    rows, misses, absent, sources = collect(out, jobs)
+    rows, misses, narrow, absent, sources = collect(out, jobs)
     lines = [
         ".. Generated by python3 -m crav.crossings (make crossings) from the runs in build/crossings.",
         ".. Edit crav/crossings.py or crossings/crossings.toml and rerun, not this file.",
@@ -273,7 +299,8 @@ def write_report(out, jobs, corners, path):
         "and make crossings reruns them all.",
         "",
         "Every figure comes from the schematic, with estimated wire loads, because no block is",
-        f"drawn yet. The runs were made from {' and '.join(sources) or 'no commit yet'}.",
+        "drawn yet. The circuits, benches and configurations were those of "
+        f"{', '.join(sources) or 'no commit yet'}.",
         "",
         "Corners",
         "-------",
@@ -292,8 +319,9 @@ def write_report(out, jobs, corners, path):
         "Each figure is held to the specification's row at the crossing, or to our own target.",
         "",
     ]
-    lines += table(("Bench", "Figure", "Unit", "Target", "Row"),
-                   [(bench, target.figure, target.unit, target.bound(), target.row or "-")
+    lines += table(("Bench", "Figure", "Unit", "Target", "Close", "Row"),
+                   [(bench, target.figure, target.unit, target.bound(), f"{target.close:g}" if target.close else "-",
+                     target.row or "-")
                     for bench, targets in TARGETS.items() for target in targets])
     lines += [
         "",
@@ -306,6 +334,11 @@ def write_report(out, jobs, corners, path):
         else ["No run has finished yet."]
     lines += ["", "Misses", "------", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["Every figure that was run meets its target."]
+    if narrow:
+        lines += ["", "Narrow margins", "--------------", "",
+                  "These figures are met, but lie closer to their bound than the Close value of their target:",
+                  ""]
+        lines += [f"- {line}" for line in narrow]
     if absent:
         lines += ["", "Not run", "-------", "", "These benches have no finished run in build/crossings:", ""]
         lines += [f"- {bench} at {corner}" for bench, corner in absent]

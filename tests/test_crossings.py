@@ -133,3 +133,20 @@ def test_margin_is_to_the_nearer_bound(value, margin):
 
 def test_printed_figure_has_no_margin():
     assert crossings.Target("f0_ghz", "GHz").margin(23.0) is None
+
+
+def test_narrow_margin_is_listed(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    out = tmp_path / "out"
+    run = out / "divider-ss_hot" / "spec" / "divider" / "ss_hot"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("vce_max_v = 1.2\nratio = 63.902\n")
+    (out / "divider-ss_hot.sim.log").write_text("signoff sim ...\nfrom commit abc1234\nexit 0\n")
+    corners = {"ss_hot": {"name": "ss_hot", "process": "ss", "vdd": 1.08, "temp": 105,
+                          "params": {"vcc": 2.25}}}
+    report = tmp_path / "crossings.rst"
+    misses, _ = crossings.write_report(out, [("divider", "ss_hot")], corners, report)
+    narrow = report.read_text().split("Narrow margins")[1]
+    assert misses == []
+    assert "ratio of the divider bench at ss_hot is 63.902" in narrow
+    assert "vce_max_v" not in narrow
