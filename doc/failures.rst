@@ -183,3 +183,31 @@ bench at ss_cold gave -104.3 dBc/Hz, with tank -110.8, devices -110.0, VTUNE
 source -110.2 and tail -110.5 dBc/Hz (2.95 mA, 29 pA/sqrt(Hz),
 -0.43 GHz/mA). At tt it gave -103.9 dBc/Hz and at ff_hot -102.0 dBc/Hz, where
 tank and devices now lead, because the amplitude is held down for the oxide.
+
+Phase noise: a tail leg switched by VTUNE, not adopted
+------------------------------------------------------
+
+With the tail cut for the oxide, ff_hot kept only 2 dB on the schematic, and
+only more amplitude could help there. A leg of 52 um behind a 20 um switch
+with its gate on VTUNE was tried, adding up to 1.6 mA to the tail as VTUNE
+rises past about 0.5 V, where the oxide no longer binds. The pn bench
+(schematic) gave -104.9 dBc/Hz at ss_cold, -105.1 at tt and -104.9 at
+ff_hot, but the tuning range at tt fell from 13.9% to 12.6% and the tuning
+gain at ss_cold flattened above VTUNE 0.9 V. The leg was left out, because
+the drawn core without it already keeps 3 dB at ff_hot (next note) and the
+leg would make the tail current, and so the amplitude, a function of the
+tuning voltage.
+
+Drawn core: the band fell 6.5% with the extracted wiring
+--------------------------------------------------------
+
+The first extraction of the drawn core put about 20 fF on each drain (14 fF
+of it to TAIL) and 27 fF on each secondary pin, against the 3 fF that the
+schematic had estimated. The tune bench at ss_cold on the extracted core gave
+20.01 to 22.48 GHz, so coverage_high failed by 1 GHz. C1 went from 4.8 um to
+4.2 um and C2 from 6.7 um to 5.8 um, which took the wiring back out of the
+tank. The tune bench then gave 21.42 to 24.51 GHz at tt and 21.64 to
+24.25 GHz at ff_hot, and the vco bench gave 21.08 to 24.11 GHz at ss_cold
+with C2 at 5.9 um (extracted core, leads included). The pn bench on the
+same core gave -104.4 dBc/Hz at tt, -104.95 at ss_cold and -103.06 at
+ff_hot.
