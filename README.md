@@ -31,7 +31,7 @@ production tester can read it.
 | VCC | supply | 2.25 to 2.75 V | divider |
 | VSS | ground | | common ground |
 | VTUNE | input | 0.1 to 1.1 V | varactor control, driven through 50 Ohm in every testbench |
-| IREF | input | 250 uA | reference sunk by a diode-connected nMOS, mirrored to the tail and the buffer |
+| IREF | input | 1 mA | reference sunk by a degenerated diode-connected nMOS, mirrored to the tail and to the buffer's own bias leg |
 | ITEST | input | 100 uA | reference of the divider and converter, whose mirrors are off while TEST_EN is low |
 | LO_P, LO_N | output | | buffer drains, into the mixer |
 | TEST_EN | input | DVDD CMOS | powers the test path |
@@ -82,15 +82,16 @@ Two commands set everything up and run it, from a clone of this repository:
 | Command | What it does |
 |---|---|
 | `make count CORNER=tt VTUNE=0.6` | the main job: the whole circuit on transistors in test mode, printing the counter's code beside the count expected from the frequency measured on the same waveform |
-| `make test` | the tests: pytest, then `signoff run signoff/crav.toml` |
+| `make test` | the tests: pytest, then `signoff run` on signoff/crav_core.toml (the drawn core) and signoff/crav.toml (every bench) |
 
 Each installs the Python packages it needs (numpy, scipy, matplotlib, pytest)
-and builds the counter for Icarus first. CI runs `.ci/run`, which also
+and builds the counter for Icarus and the core's GDS first. CI runs `.ci/run`, which also
 installs the system packages and prints `signoff/pending`.
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, GNU
-make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
+command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog,
+Magic, KLayout with its Python module (`$PYTHON_EXE`), netgen, GNU make, and
+the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 on the pending list, `signoff/pending`, which names each figure not yet met and
 each part not yet built.
@@ -102,7 +103,9 @@ Other targets:
 | `make tank K12=0.40 K13=0.30 K23=0.25` | the tank's three differential modes from a closed-form cubic, numpy.roots and an ngspice .ac, failing past 0.5% disagreement |
 | `make tune CORNER=ss VDD=1.08 T=-40` | frequency and amplitude over VTUNE 0.1 to 1.1 V, with a plot in build/make/tune/tune.png |
 | `make pn CORNER=tt VTUNE=0.6` | the phase-noise estimate at 1 MHz and its parts (without VTUNE, a search for 23 GHz) |
-| `make core-pex`, `make sta` | the drawn core and the test logic's flow, not built yet |
+| `make core-pex` | draws the core with layout/crav_core.tcl in Magic and extracts it with `signoff extract` (build/extracted/crav_core.spice) |
+| `make crossings` | outside CI: the shortest benches at the crossings of the corners, written to doc/crossings.rst (about an hour on two cores) |
+| `make sta` | the test logic's flow, not built yet |
 
 An unknown corner, a VTUNE outside 0.1 to 1.1 V or a missing kit stops a
 target with a message and a non-zero exit.
@@ -112,9 +115,11 @@ target with a message and a non-zero exit.
 | Path | Contents |
 |---|---|
 | spice/ | one block a file: crav_tank, crav_core, crav_buffer, crav_latch, crav_divider, crav_c2c, and the top level crav |
+| layout/ | crav_core.tcl, the Magic script of the drawn core, and its GDS touch-up and plot scripts |
+| crossings/ | the configuration of the corner crossings that `make crossings` runs |
 | rtl/ | crav_counter.sv, the window and counter |
 | benches/ | ngspice decks, one for each bench of signoff/crav.toml |
 | crav/ | Python: the make front end, the tank modes, the modes post-processing, the phase-noise estimate, waveform measurements |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures met so far |
+| doc/ | the datasheet, the design review table, the crossings report and the design failures met so far |
