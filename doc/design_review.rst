@@ -56,8 +56,9 @@ drawn core and the readout after the first circuit.
        biasing, so start-up rests on numerical rounding.
      - high
      - A seeded noise current of density 4kT/Rp across the tank for the
-       whole run, IREF of 250 uA and a tail L of 0.3 um or less. The startup
-       bench prints t_bias_ns.
+       whole run, and a tail mirror that settles within 3 ns. The mirror
+       later went to 1 mA and 0.6 um for phase noise (T4), and still
+       settles in 1.5 ns at ss_cold. The startup bench prints t_bias_ns.
      - startup row and t_bias_ns; benches/tank_noise.inc
    * - R6
      - REF_CLK and the divided clock timed as related leave 0.1 ns windows,
