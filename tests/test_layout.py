@@ -34,25 +34,30 @@ def draw(tmp_path, **changes):
     return leads, (out / "crav_core.gds").is_file()
 
 
+def script_size(name):
+    return float(re.search(rf"^set {name} ([\d.]+)$", SCRIPT.read_text(), re.M).group(1))
+
+
 def test_leads_of_the_drawn_core(tmp_path):
     leads, written = draw(tmp_path)
     assert written
     # D and S leave to the core's sides, 5.7 um from the axis, from a top plate
     # 0.2 um inside the MIM and a bottom plate 0.6 um outside it
-    assert leads["D"] == pytest.approx((5.7 - 2.2, 5.7 - 3.0), abs=0.01)
-    assert leads["S"] == pytest.approx((5.7 - 3.15, 5.7 - 3.95), abs=0.01)
+    c1, c2 = script_size("c1_side") / 2, script_size("c2_side") / 2
+    assert leads["D"] == pytest.approx((5.7 - c1 + 0.2, 5.7 - c1 - 0.6), abs=0.01)
+    assert leads["S"] == pytest.approx((5.7 - c2 + 0.2, 5.7 - c2 - 0.6), abs=0.01)
     assert leads["T"] == pytest.approx((1.1, 0.3), abs=0.01)
 
 
 def test_wider_core_lengthens_the_side_leads_only(tmp_path):
-    leads, _ = draw(tmp_path, half_width=6.2)
+    leads, _ = draw(tmp_path, half_width=6.2, c1_side=4.8, c2_side=6.7)
     assert leads["D"] == pytest.approx((4.0, 3.2), abs=0.01)
     assert leads["S"] == pytest.approx((3.05, 2.25), abs=0.01)
     assert leads["T"] == pytest.approx((1.1, 0.3), abs=0.01)
 
 
 def test_smaller_capacitor_lengthens_its_own_leads(tmp_path):
-    leads, _ = draw(tmp_path, c1_side=3.8)
+    leads, _ = draw(tmp_path, c1_side=3.8, c2_side=6.7)
     assert leads["D"] == pytest.approx((4.0, 3.2), abs=0.01)
     assert leads["S"] == pytest.approx((2.55, 1.75), abs=0.01)
 
