@@ -298,8 +298,9 @@ def write_report(out, jobs, corners, path):
         "specification, and run each block's shortest bench there once. They are not part of CI,",
         "and make crossings reruns them all.",
         "",
-        "Every figure comes from the schematic, with estimated wire loads, because no block is",
-        "drawn yet. The circuits, benches and configurations were those of "
+        "The oscillator benches simulate the extracted core (layout/crav_core.tcl, capacitance",
+        "only, with the leads in crav_tank), and every other block is a schematic with estimated",
+        "wire loads. The circuits, benches and configurations were those of "
         f"{', '.join(sources) or 'no commit yet'}.",
         "",
         "Corners",
