@@ -211,3 +211,17 @@ tank. The tune bench then gave 21.42 to 24.51 GHz at tt and 21.64 to
 with C2 at 5.9 um (extracted core, leads included). The pn bench on the
 same core gave -104.4 dBc/Hz at tt, -104.95 at ss_cold and -103.06 at
 ff_hot.
+
+Top bench: time step too small in the divider's input stage
+-----------------------------------------------------------
+
+In the sign-off run of ``.ci/run`` on the extracted core (commit 49655c5),
+the top bench at tt and VTUNE 0.6 V stopped at 49.58 ns with ngspice's
+"timestep too small" on the divider's input npn13G2 (xdut.xdivider.xin_p),
+inside the counting window. DONE never rose and function_typ had no figure.
+The same bench and corner had passed an hour earlier with 0.3 pH less lead
+on L1 and 0.4 pH less on L2 (code 11 against 11.14 expected, make count).
+A second run with the largest time step at 3 ps instead of 2 ps stopped at
+the same instant on the same device, so the step is not the cause, and that
+change was not kept. The cause is not found yet. The other six top runs of
+the same sign-off run finished and met the count row.

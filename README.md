@@ -47,33 +47,50 @@ first.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` makes
-(`signoff run signoff/crav.toml`, fixed seeds), on the schematic with
-estimated wire loads. No layout exists yet, so no figure comes from an
-extracted core, and the model is not built. The worst corner is given first.
+(`signoff run signoff/crav.toml`, fixed seeds). The core is drawn, and each
+bench that holds it simulates its extraction (capacitance only) with the
+coil leads in the tank model. The buffer, divider and converter are
+schematics with estimated wire loads, and the model is not built. The worst
+corner is given first. The View column says which core the figure rests on:
+"extracted" for the drawn core, "schematic" for a bench without the core.
 
-| Row | Limit | Worst | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| coverage_low, f_min | at most 22.5 GHz | 21.65 | 21.38 | 21.09 | 21.65 | tune |
-| coverage_high, f_max | at least 23.5 GHz | 24.10 | 24.46 | 24.10 | 24.32 | tune |
-| phase_noise at 23 GHz | at most -100 dBc/Hz | **-94.4 (unmet)** | -103.7 | -94.4 | -101.9 | pn (estimate) |
-| modes_bracket | at least 0% | 10.2 | 12.2 | 10.2 | 16.2 | modes |
-| startup, t90 | at most 15 ns | 2.32 | | 2.32 | | startup |
-| count, error | at most 1 | 0.83 | 0.31, 0.23 | 0.46, 0.05 | 0.18, 0.83 | top (VTUNE 0.1, 1.1) |
-| function_typ, error | at most 1 | 0.20 | 0.20 | | | top (VTUNE 0.6) |
-| lo_swing | at least 0.6 Vppd | 0.74 | 0.80, 1.17 | 0.83, 1.18 | 0.74, 1.17 | vco (VTUNE 0.1, 1.1) |
-| power_core | at most 14 mW | 8.68 | 8.68 | | | power |
-| power_test | at most 40 mW | 36.8 | 36.8 | | | power |
-| divider_vce | at most 1.5 V | 1.33 | 1.27 | 1.33 | 1.18 | divider |
-| divider_mismatch, ratio | 63.9 to 64.1 | 63.974 | 63.974 to 63.985 (10 samples) | | | divider |
-| pn_typical (stretch) | at most -106 dBc/Hz | -103.7 | -103.7 | | | pn |
-| tuning_range (stretch) | at least 14% | 13.4 | 13.4 | 13.3 | 11.7 | tune |
-| upper_modes_damped, growth ratio | at most 0 | -2.45 | -2.48 | -2.45 | -2.87 | modes |
-| upper_mode_return | 15 to 35 GHz | on the fundamental | 21.39, 24.46 | 21.10, 24.10 | 21.65, 24.32 | upper (VTUNE 0.1, 1.1) |
-| vcc_off | -1 to 10 uA | -0.16 | -0.16 | | | power |
+| Row | Limit | Worst | tt | ss_cold | ff_hot | Bench | View |
+|---|---|---|---|---|---|---|---|
+| coverage_low, f_min | at most 22.5 GHz | 21.63 | 21.41 | 21.18 | 21.63 | tune | extracted |
+| coverage_high, f_max | at least 23.5 GHz | 24.23 | 24.50 | 24.26 | 24.23 | tune | extracted |
+| phase_noise at 23 GHz | at most -100 dBc/Hz | -103.1 | -104.4 | -104.9 | -103.1 | pn (estimate) | extracted |
+| modes_bracket | at least 0% | 8.0 | 10.6 | 8.0 | 15.2 | modes | extracted |
+| startup, t90 | at most 15 ns | 2.53 | | 2.53 | | startup | extracted |
+| count, error | at most 1 | 0.88 | 0.29, 0.25 | 0.59, 0.13 | 0.81, 0.88 | top (VTUNE 0.1, 1.1) | extracted |
+| function_typ, error | at most 1 | **no figure** | no figure: ngspice stopped at 49.6 ns (doc/failures.rst) | | | top (VTUNE 0.6) | extracted |
+| lo_swing | at least 0.6 Vppd | 0.77 | 0.93, 0.92 | 0.99, 0.87 | 0.77, 0.94 | vco (VTUNE 0.1, 1.1) | extracted |
+| power_core | at most 14 mW | 10.0 | 10.0 | | | power | extracted |
+| power_test | at most 40 mW | 36.8 | 36.8 | | | power | extracted |
+| divider_vce | at most 1.5 V | 1.33 | 1.27 | 1.33 | 1.18 | divider | schematic |
+| divider_mismatch, ratio | 63.9 to 64.1 | 63.971 | 63.971 to 63.988 (10 samples) | | | divider | schematic |
+| peak_oxide (own row) | at most 1.65 V | 1.62 | 1.51, 1.03 | 1.37, 1.10 | 1.62, 0.96 | vco (VTUNE 0.1, 1.1) | extracted |
+| vco_mismatch_swing (own row) | at least 0.6 Vppd | 0.87 | 0.87 to 0.96 (10 samples, both VTUNE ends) | | | vco | extracted |
+| upper_modes_damped, growth ratio (own row) | at most 0 | -2.67 | -2.67 | -2.70 | -3.25 | modes | extracted |
+| upper_mode_return (own row) | 15 to 35 GHz | on the fundamental | 21.42, 24.50 | 21.19, 24.26 | 21.63, 24.23 | upper (VTUNE 0.1, 1.1) | extracted |
+| vcc_off (own row) | -1 to 10 uA | 0.16 | 0.16 | | | power | extracted |
+| core_tail (crav_core.toml) | 2.4 to 3.5 mA | 2.68 | 3.07 | 2.68 | 3.19 | core_bias | extracted |
+| core_area (crav_core.toml) | at most 1250 um2 | 1172 | | | | layout | drawn |
+| pn_typical (stretch) | at most -106 dBc/Hz | -104.4 | -104.4 | | | pn | extracted |
+| tuning_range (stretch) | at least 14% | 11.4 | 13.4 | 13.5 | 11.4 | tune | extracted |
+| vco_mismatch_f0, sigma (stretch, own row) | at most 0.2 GHz | 0.013 | 0.009 at VTUNE 0.1, 0.013 at 1.1 | | | vco | extracted |
 
-The model_agreement, logic and flow rows have no bench yet, and phase_noise
-misses at ss_cold. All stand in `signoff/pending`. The tuning curve of the
-same run is in doc/tune.png, and doc/datasheet.rst has the other figures.
+The model_agreement, logic and flow rows have no bench yet and stand in
+`signoff/pending`, with the parts of the specification not built yet. The
+tuning curve of the same run is in doc/tune.png, doc/datasheet.rst has the
+other figures, and doc/crossings.rst the crossings of the corners.
+
+That run (commit 49655c5) ended in SIGNOFF FAIL on one item: the top bench
+at tt and VTUNE 0.6 V stopped at 49.6 ns with ngspice's "timestep too small"
+on the divider's input transistor, so function_typ has no figure. Every other
+row was met or is listed in `signoff/pending`, and signoff/crav_core.toml
+gave SIGNOFF PASS. The whole `.ci/run` took 52 minutes (3098 s) on 8 cores,
+against an aim of 30, most of it in the seven top runs of 25 to 35
+CPU-minutes each on the extracted core.
 
 ## Running it
 
