@@ -89,16 +89,23 @@ def test_every_job_has_a_corner_and_a_target():
         assert corner in corners and bench in crossings.TARGETS
 
 
+SS_HOT = {"ss_hot": {"name": "ss_hot", "process": "ss", "vdd": 1.08, "temp": 105, "params": {"vcc": 2.25}}}
+
+
+def report_of_one_job(tmp_path, bench, run_log, sim_log):
+    """Writes one ss_hot job's logs under tmp_path/out and the report from them."""
+    out = tmp_path / "out"
+    run = out / f"{bench}-ss_hot" / "spec" / bench / "ss_hot"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(run_log)
+    (out / f"{bench}-ss_hot.sim.log").write_text(sim_log)
+    return crossings.write_report(out, [(bench, "ss_hot")], SS_HOT, tmp_path / "crossings.rst")
+
+
 def test_failed_sim_is_a_miss(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
-    out = tmp_path / "out"
-    run = out / "divider-ss_hot" / "spec" / "divider" / "ss_hot"
-    run.mkdir(parents=True)
-    (run / "run.log").write_text("vce_max_v = 1.2\nratio = 64.01\n")
-    (out / "divider-ss_hot.sim.log").write_text("signoff sim ...\nfrom commit abc1234\nexit 1\n")
-    corners = {"ss_hot": {"name": "ss_hot", "process": "ss", "vdd": 1.08, "temp": 105,
-                          "params": {"vcc": 2.25}}}
-    misses, _ = crossings.write_report(out, [("divider", "ss_hot")], corners, tmp_path / "crossings.rst")
+    misses, _ = report_of_one_job(tmp_path, "divider", "vce_max_v = 1.2\nratio = 64.01\n",
+                                  "signoff sim ...\nfrom commit abc1234\nexit 1\n")
     assert misses == ["signoff sim of the divider bench at ss_hot ended with exit code 1 "
                       "(build/crossings/divider-ss_hot.sim.log)."]
     assert "commit abc1234" in (tmp_path / "crossings.rst").read_text()
@@ -115,14 +122,8 @@ def test_post_script_figures_come_from_post_log(tmp_path):
 
 def test_unfinished_job_counts_as_not_run(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
-    out = tmp_path / "out"
-    run = out / "startup-ss_hot" / "spec" / "startup" / "ss_hot"
-    run.mkdir(parents=True)
-    (run / "run.log").write_text("Initial Transient Solution\n")
-    (out / "startup-ss_hot.sim.log").write_text("signoff sim ...\nfrom commit abc1234\n")
-    corners = {"ss_hot": {"name": "ss_hot", "process": "ss", "vdd": 1.08, "temp": 105,
-                          "params": {"vcc": 2.25}}}
-    misses, absent = crossings.write_report(out, [("startup", "ss_hot")], corners, tmp_path / "crossings.rst")
+    misses, absent = report_of_one_job(tmp_path, "startup", "Initial Transient Solution\n",
+                                       "signoff sim ...\nfrom commit abc1234\n")
     assert (misses, absent) == ([], [("startup", "ss_hot")])
 
 
