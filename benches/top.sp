@@ -44,7 +44,7 @@ Rwsel2 WSEL2 0 1k
 Rwsel1 WSEL1 0 1k
 Rwsel0 WSEL0 0 1k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=5e-5
 
 .control
 set num_threads=1

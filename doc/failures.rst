@@ -225,3 +225,9 @@ A second run with the largest time step at 3 ps instead of 2 ps stopped at
 the same instant on the same device, so the step is not the cause, and that
 change was not kept. The cause is not found yet. The other six top runs of
 the same sign-off run finished and met the count row.
+
+Fix tried: the solver's relative tolerance halved. With ``.options
+method=gear reltol=5e-5`` in place of ``reltol=1e-4``, a run of the same
+point cut at 52 ns went past 49.58 ns without a stop, at about the same
+time per nanosecond (28 s against 27 s). The bench keeps that tolerance; the
+sign-off run that follows it is the check of all seven top runs.
