@@ -231,3 +231,12 @@ method=gear reltol=5e-5`` in place of ``reltol=1e-4``, a run of the same
 point cut at 52 ns went past 49.58 ns without a stop, at about the same
 time per nanosecond (28 s against 27 s). The bench keeps that tolerance; the
 sign-off run that follows it is the check of all seven top runs.
+
+The sign-off run with that tolerance (commit db7db79) then finished six of
+the seven top runs and met the count row in each (function_typ 0.14 at tt,
+VTUNE 0.6 V), but the run at ff_hot and VTUNE 1.1 V was still going after
+the bench's 45 minutes, and ``.ci/run`` took 64 minutes. The same run had
+taken 40 minutes with the looser tolerance. The bench's time-out is now 75
+minutes. The runs average about 0.18 ps a step, so neither the 2 ps step
+limit nor the saved nodes (the LO pair, DONE and COUNT) are what the time
+goes into.
