@@ -9,7 +9,7 @@ K13 ?= 0.30
 K23 ?= 0.25
 RUN = $(PYTHON) -m crav.run
 
-.PHONY: all deps rtl tank tune pn count crossings core-pex sta test signoff clean
+.PHONY: all deps rtl tank tune pn pn-band count crossings core-pex sta third-harmonic datasheet test signoff clean
 
 all: rtl
 
@@ -30,18 +30,44 @@ tank: deps
 	$(PYTHON) -m crav.tank --k12 $(K12) --k13 $(K13) --k23 $(K23)
 
 tune: deps
+	@echo "make tune: the tune bench at $(CORNER), 11 VTUNE points, about 6 minutes on 2 cores"
 	$(RUN) tune --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)"
-	$(PYTHON) -m crav.plot tune build/make/tune
+	$(PYTHON) -m crav.plot tune build/make/tune/spec build/make/tune/tune.png
 
 pn: deps
+	@echo "make pn: the phase-noise estimate at $(CORNER), about 10 minutes on one core"
 	$(RUN) pn --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(VTUNE)"
 
 count: deps rtl
+	@echo "make count: the whole circuit in test mode at $(CORNER) until DONE, about 40 minutes on one core"
 	$(RUN) top --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(or $(VTUNE),0.6)"
 
 # Outside CI: the shortest benches at the corner crossings, into doc/crossings.rst
 crossings: deps rtl build/layout/crav_core.gds
+	@echo "make crossings: the shortest benches at seven corner crossings, about 50 minutes on 2 cores"
 	$(PYTHON) -m crav.crossings -j 2
+
+# Outside CI: phase noise across the band at CORNER, for the datasheet
+BAND_VTUNE = 0.1,0.35,0.6,0.85,1.1
+
+pn-band: deps build/layout/crav_core.gds
+	@echo "make pn-band: the pn bench at $(CORNER) at VTUNE $(BAND_VTUNE), about 25 minutes on 2 cores"
+	rm -rf build/make/pn_band_$(CORNER)
+	$(RUN) pn --corner $(CORNER) --vtune "$(BAND_VTUNE)" --out build/make/pn_band_$(CORNER)
+
+# Outside CI: the tank as built against its third mode moved away, on the schematic
+third-harmonic: deps
+	@echo "make third-harmonic: pn and vco benches at $(CORNER) on two tanks, about 20 minutes on 2 cores"
+	$(PYTHON) -m crav.harmonic $(CORNER)
+
+# The datasheet's plots, from the last sign-off run and make pn-band at CORNER=tt and CORNER=ss
+RUN_FOLDER = build/signoff/crav/spec
+
+datasheet: deps
+	$(PYTHON) -m crav.plot tune $(RUN_FOLDER) doc/tune.png
+	$(PYTHON) -m crav.plot pn $(RUN_FOLDER) doc/pn_parts.png
+	$(PYTHON) -m crav.plot startup $(RUN_FOLDER) doc/startup.png
+	$(PYTHON) -m crav.plot band doc/pn_band.png build/make/pn_band_tt/spec/pn build/make/pn_band_ss/spec/pn
 
 # SCHEMATICS names the folder of crav_core.sp that the extraction is matched to
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -70,10 +96,12 @@ SIGNOFF_ALL = status=0; \
 	exit $$status
 
 test: deps rtl build/layout/crav_core.gds
+	@echo "make test: the unit tests, then signoff run on both configurations, about an hour on 8 cores"
 	$(PYTHON) -m pytest -q tests
 	@$(SIGNOFF_ALL)
 
 signoff: deps rtl build/layout/crav_core.gds
+	@echo "make signoff: signoff run on both configurations, about an hour on 8 cores"
 	@$(SIGNOFF_ALL)
 
 clean:

@@ -37,6 +37,7 @@ save v(xdut.d_p) v(xdut.d_n) v(iref)
 tran 1p 30n 0 2p
 
 let tank = v(xdut.d_p) - v(xdut.d_n)
+wrdata startup.data tank v(iref)
 let tail = time ge tail_start
 let last = length(time) - 1
 

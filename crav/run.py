@@ -58,7 +58,8 @@ def sim_command(bench, corner, vdd=None, temp=None, vtune=None, out=None):
     if temp not in (None, ""):
         command += ["--at", f"temp={in_range('T', temp, TEMP_RANGE):g}"]
     if vtune not in (None, ""):
-        command += ["--at", f"vtune={in_range('VTUNE', vtune, VTUNE_RANGE):g}"]
+        points = [in_range("VTUNE", text, VTUNE_RANGE) for text in str(vtune).split(",")]
+        command += ["--at", "vtune=" + ",".join(f"{point:g}" for point in points)]
     command += ["--out", str(out or f"build/make/{bench}"), "-j", "2"]
     return command
 

@@ -14,6 +14,11 @@ def test_vtune_passes_inside_its_range():
     assert "vtune=1.1" in command and "ff_hot" in command
 
 
+def test_vtune_list_keeps_its_order():
+    command = run.sim_command("pn", "ss", vtune="1.1,0.1,0.6")
+    assert "vtune=1.1,0.1,0.6" in command and "ss_cold" in command
+
+
 @pytest.mark.parametrize("corner, vdd, temp, vtune", [
     ("nokit", None, None, None),
     ("tt", None, None, "1.2"),
@@ -21,6 +26,8 @@ def test_vtune_passes_inside_its_range():
     ("tt", None, None, "abc"),
     ("tt", "1.5", None, None),
     ("tt", None, "150", None),
+    ("tt", None, None, "0.1,1.2"),
+    ("tt", None, None, "0.1,"),
 ])
 def test_bad_arguments_stop(corner, vdd, temp, vtune, capsys):
     with pytest.raises(run.UsageError):
