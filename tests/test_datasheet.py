@@ -1,0 +1,72 @@
+"""The datasheet's row table from values.csv."""
+
+import pytest
+
+from crav import datasheet
+
+ROWS = {
+    "phase_noise": {"name": "phase_noise", "figure": "pn.pn_1mhz_dbc", "max": -100},
+    "lo_swing": {"name": "lo_swing", "figure": "vco.lo_vppd", "min": 0.6},
+    "core_area": {"name": "core_area", "figure": "crav_core.area_um2", "max": 1250},
+}
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, text, name="values.csv"):
+    path = tmp_path / name
+    path.write_text(HEADER + text)
+    return path
+
+
+def test_min_typ_max_over_corners(tmp_path):
+    path = write(tmp_path, "phase_noise,ss_cold,-104.9,dBc/Hz,layout\n"
+                           "phase_noise,tt,-104.4,dBc/Hz,layout\n"
+                           "phase_noise,ff_hot,-103.1,dBc/Hz,layout\n")
+    (line,) = datasheet.summary(ROWS, datasheet.read_values([path]))
+    assert line[:6] == ["phase_noise", "max -100", "-104.9", "-104.4", "-103.1", "dBc/Hz"]
+    assert line[6:] == ["extracted core", "pn"]
+
+
+@pytest.mark.parametrize("first, second", [("0.77", "0.99"), ("0.99", "0.77")])
+def test_extremes_in_both_orders(tmp_path, first, second):
+    path = write(tmp_path, f"lo_swing,ss_cold vtune=0.1,{first},Vppd,layout\n"
+                           "lo_swing,tt vtune=0.1,0.93,Vppd,layout\n"
+                           "lo_swing,tt vtune=1.1,0.92,Vppd,layout\n"
+                           f"lo_swing,ff_hot vtune=0.1,{second},Vppd,schematic\n")
+    (line,) = datasheet.summary(ROWS, datasheet.read_values([path]))
+    assert line[2] == "0.77" and line[4] == "0.99"
+    assert line[3] == "0.93 / 0.92"
+    assert line[6] == "extracted core, schematic"
+
+
+def test_a_row_without_corner_is_its_own_typical(tmp_path):
+    path = write(tmp_path, "core_area,the bounding box of crav_core,1171.692,um2,layout\n")
+    (line,) = datasheet.summary(ROWS, datasheet.read_values([path]))
+    assert line[2] == line[3] == line[4] == "1172"
+
+
+def test_unknown_row_fails(tmp_path):
+    path = write(tmp_path, "nokit_row,tt,1,V,layout\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.summary(ROWS, datasheet.read_values([path]))
+
+
+def test_garbled_value_fails(tmp_path):
+    path = write(tmp_path, "lo_swing,tt,about one,Vppd,layout\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values([path])
+
+
+def test_missing_column_or_file_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value\nlo_swing,tt,0.9\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values([path])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values([tmp_path / "none.csv"])
+
+
+def test_rows_come_from_the_configurations():
+    rows = datasheet.read_rows([datasheet.ROOT / path for path in datasheet.CONFIGS])
+    assert rows["phase_noise"]["max"] == -100
+    assert "core_area" in rows
