@@ -43,6 +43,8 @@ Rwsel3 WSEL3 0 1k
 Rwsel2 WSEL2 0 1k
 Rwsel1 WSEL1 0 1k
 Rwsel0 WSEL0 0 1k
+Rsclk SCLK 0 1k
+Csdo SDO 0 2f
 
 .options method=gear reltol=5e-5
 

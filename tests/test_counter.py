@@ -52,7 +52,7 @@ def test_counter_bench_catches(tmp_path, before, after):
 
 
 def test_counter_cosim(tmp_path):
-    """The bridges in benches/counter.inc must match the RTL's port order."""
+    """The bridges in benches/counter.inc must match the RTL's port order, SCLK and SDO included."""
     for tool in ("iverilog", "ngspice"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
@@ -67,10 +67,14 @@ def test_counter_cosim(tmp_path):
     result = subprocess.run(["ngspice", "-b", "counter_cosim.sp"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
     code = re.search(r"^code = (\S+)", result.stdout, re.M)
+    serial = re.search(r"^serial = (\S+)", result.stdout, re.M)
     done = re.search(r"^done_ns = (\S+)", result.stdout, re.M)
-    assert code and done, result.stdout[-2000:] + result.stderr[-2000:]
+    assert code and serial and done, result.stdout[-2000:] + result.stderr[-2000:]
 
     # WSEL = 3 gives 64 cycles of 4 ns, counted with a 2.782 ns divided clock
     exact = 64 * 4.0 / 2.782
     assert abs(float(code.group(1)) - exact) <= 1
     assert float(done.group(1)) > 21 + 64 * 4
+
+    # the code read on SDO over 16 rising SCLK edges, MSB first
+    assert float(serial.group(1)) == float(code.group(1))

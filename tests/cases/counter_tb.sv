@@ -12,6 +12,7 @@ module counter_tb;
     logic [3:0]  wsel = 4'd0;
     logic        done;
     logic [15:0] count;
+    logic        sdo;
 
     int div_period = 2300;
     bit div_running = 1'b1;
@@ -20,7 +21,8 @@ module counter_tb;
 
     crav_counter dut (
         .REF_CLK(ref_clk), .RST_N(rst_n), .START(start), .WSEL(wsel),
-        .DIV_CLK(div_clk), .DONE(done), .COUNT(count)
+        .DIV_CLK(div_clk), .TEST_EN(1'b1), .SCLK(1'b0),
+        .DONE(done), .COUNT(count), .SDO(sdo)
     );
 
     always #(RefPeriod / 2) ref_clk = ~ref_clk;
