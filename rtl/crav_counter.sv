@@ -63,6 +63,8 @@ module crav_counter (
         if (!RST_N) div_reset <= 2'b00;
         else        div_reset <= {div_reset[0], 1'b1};
 
+    // SDO follows a falling SCLK edge by two to three REF_CLK cycles, so the
+    // tester's SCLK must stay low for more than 12 ns before each sample.
     assign start_edge = start_sync[1] && !start_last;
     assign sclk_fall  = sclk_last && !sclk_sync[1];
 

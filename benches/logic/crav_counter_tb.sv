@@ -39,7 +39,7 @@ module crav_counter_tb;
         .DONE(done), .COUNT(count), .SDO(sdo)
     );
 
-    // Icarus misjudges $isunknown on a concatenation of ports, so it gets one vector
+    // Icarus 13 can find a known concatenation unknown, so $isunknown gets one vector
     assign outputs = {done, count, sdo};
 
     always #(RefPeriod / 2.0) ref_clk = ~ref_clk;
@@ -115,11 +115,11 @@ module crav_counter_tb;
     endtask
 
     task automatic expect_done_low(input realtime span, input string what);
-        fork : quiet
+        fork : watch
             wait (done !== 1'b0);
             #(span);
         join_any
-        disable quiet;
+        disable watch;
         if (done !== 1'b0) fail($sformatf("DONE rose %s", what));
     endtask
 
