@@ -214,5 +214,7 @@ drawn core and the readout after the first circuit.
      - TEST_EN enters the counter through a REF_CLK synchroniser, the logic
        returns to idle with DONE low while it is low, and START is taken
        from any state.
-     - not built yet: the logic bench with a case that stops and restarts
-       the divided clock inside a window is listed in signoff/pending
+     - logic bench (logic_bench row): TEST_EN falls 4 us into a WSEL 15
+       window and the divider stops, a START while TEST_EN is low is
+       ignored, DONE stays low, and a START after TEST_EN returns gives
+       5888 against 5888.00; the planted fault sdo_rising_edge

@@ -18,8 +18,9 @@ production tester can read it.
                                                      | cap_cmim coupling
  ITEST, TEST_EN, VCC -----------------> [crav_divider /64] --CML--> [crav_c2c] --+
                                                                                 |
- REF_CLK, RST_N, START, WSEL[3:0] --> [crav_counter] <-------- DIV_CLK ---------+
-                                       --> DONE, COUNT[15:0]
+ REF_CLK, RST_N, START, WSEL[3:0],
+ TEST_EN, SCLK ---------------------> [crav_counter] <-------- DIV_CLK ---------+
+                                       --> DONE, COUNT[15:0], SDO
 ```
 
 ## Ports
@@ -34,15 +35,22 @@ production tester can read it.
 | IREF | input | 1 mA | reference sunk by a degenerated diode-connected nMOS, mirrored to the tail and to the buffer's own bias leg |
 | ITEST | input | 100 uA | reference of the divider and converter, whose mirrors are off while TEST_EN is low |
 | LO_P, LO_N | output | | buffer drains, into the mixer |
-| TEST_EN | input | DVDD CMOS | powers the test path |
+| TEST_EN | input | DVDD CMOS | powers the test path; while it is low the counter idles with DONE low |
 | REF_CLK | input | 250 MHz | window time base |
 | RST_N, START, WSEL[3:0] | input | DVDD CMOS | reset, start of a measurement, window of 8 x 2^WSEL cycles (WSEL 10 to 15 give 4096) |
 | DONE, COUNT[15:0] | output | DVDD CMOS | count ready, parallel count |
-| SCLK, SDO | input, output | DVDD CMOS | serial count, not built yet |
+| SCLK | input | DVDD CMOS, high and low for at least 20 ns each | serial clock, sampled on REF_CLK |
+| SDO | output | DVDD CMOS | serial count, MSB first |
 
-The serial readout will put the MSB on SDO when DONE rises and change SDO on
+The serial readout puts the MSB on SDO when DONE rises and changes SDO on
 falling SCLK edges, so a tester samples SDO on 16 rising SCLK edges, MSB
-first.
+first. SCLK clocks no flip-flop. It is sampled on REF_CLK, and SDO follows a
+falling edge by two to three REF_CLK cycles (8 to 12 ns), so SCLK must stay
+low for more than 12 ns before each rising edge. COUNT is loaded into the
+shift register when DONE rises, which waits while SCLK is high. A START is
+taken from any state while TEST_EN is high, and TEST_EN low returns the
+logic to idle, so a divider stopped inside a window never reports a partial
+count.
 
 ## Results
 
