@@ -217,4 +217,4 @@ drawn core and the readout after the first circuit.
      - logic bench (logic_bench row): TEST_EN falls 4 us into a WSEL 15
        window and the divider stops, a START while TEST_EN is low is
        ignored, DONE stays low, and a START after TEST_EN returns gives
-       5888 against 5888.00; the planted fault sdo_rising_edge
+       5888 against 5888.00
