@@ -60,8 +60,11 @@ build/layout/crav_core.gds: layout/crav_core.tcl
 	test -s $@
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
 
+# Synthesis to routing of crav_counter through the stock OpenROAD flow, then
+# slack at the slow and fast corners and power at typical, into build/flow
 sta:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+	@echo "make sta: OpenROAD flow on crav_counter (ihp-sg13g2, 2 cores), then timing and power; takes about 2 minutes"
+	$(PYTHON) -m crav.flow
 
 # Both configurations run even when the first fails, so one CI run shows both.
 SIGNOFF_ALL = status=0; \
