@@ -63,7 +63,7 @@ build/layout/crav_core.gds: layout/crav_core.tcl
 # Synthesis to routing of crav_counter through the stock OpenROAD flow, then
 # slack at the slow and fast corners and power at typical, into build/flow
 sta:
-	@echo "make sta: OpenROAD flow on crav_counter (ihp-sg13g2, 2 cores), then timing and power; takes about 2 minutes"
+	@echo "make sta: OpenROAD flow on crav_counter (ihp-sg13g2, 2 cores), then timing and power; takes 2 to 5 minutes"
 	$(PYTHON) -m crav.flow
 
 # Both configurations run even when the first fails, so one CI run shows both.
