@@ -18,7 +18,7 @@ set_clock_uncertainty 0.05 [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# The three clocks come from unrelated sources. Every crossing is held to one
+# The clocks come from unrelated sources. Every crossing is held to one
 # period of the receiving clock, with the clocks' latency left out, and its
 # hold check is dropped. No clock groups are set, because they would remove
 # these bounds as well.
