@@ -64,9 +64,11 @@ drawn core and the readout after the first circuit.
      - REF_CLK and the divided clock timed as related leave 0.1 ns windows,
        and setup fails at the slow corner.
      - high
-     - Asynchronous clock groups with a datapath-only maximum delay on each
-       crossing.
-     - sta_setup row (the flow is not built yet, listed in signoff/pending)
+     - Each crossing between REF_CLK, DIV_CLK and SCLK is held to one
+       period of the receiving clock with the clock latency left out, and
+       its hold check is dropped. OpenSTA's asynchronous clock groups would
+       remove those bounds too, so none are set.
+     - sta_setup and sta_hold rows (make sta, flow bench)
    * - R7
      - The divider's input network always hangs on the LO, but the
        oscillator benches left it out.

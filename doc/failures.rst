@@ -240,3 +240,16 @@ taken 40 minutes with the looser tolerance. The bench's time-out is now 75
 minutes. The runs average about 0.18 ps a step, so neither the 2 ps step
 limit nor the saved nodes (the LO pair, DONE and COUNT) are what the time
 goes into.
+
+Flow: clock groups removed the crossing bounds
+----------------------------------------------
+
+The first SDC of the test logic set REF_CLK, DIV_CLK and SCLK as
+asynchronous clock groups and bounded each crossing with a maximum delay.
+On the routed design, OpenSTA then reported "No paths found" from the
+window register to the first DIV_CLK synchroniser stage, because the clock
+groups drop the maximum delay as well. The SDC now sets no groups. Each
+crossing gets ``set_max_delay -ignore_clock_latency`` of one receiving
+period and a hold false path. The platform also reads ABC's clock period
+from a literal ``-period`` in the SDC, and a period given through a Tcl
+variable read as 0, so flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS itself.
