@@ -9,6 +9,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ["signoff/crav.limits.toml", "signoff/crav.toml", "signoff/crav_core.toml"]
 VIEWS = {"layout": "extracted core", "schematic": "schematic", "model": "model"}
+
+# signoff marks a run "schematic" when any block in it is one, so a bench
+# that holds the drawn core is named by the bench rather than by that column.
+BENCH_VIEWS = {
+    "vco": "extracted core", "tune": "extracted core", "modes": "extracted core",
+    "pn": "extracted core", "startup": "extracted core", "top": "extracted core",
+    "power": "extracted core", "upper": "extracted core",
+    "divider": "schematic", "logic": "RTL", "flow": "routed netlist",
+    "model": "model and extracted core",
+}
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
@@ -74,6 +84,14 @@ def number(value):
     return f"{value:.4g}"
 
 
+def typical_text(entries, typical):
+    """The tt values, or the mean of a row's mismatch samples."""
+    samples = [value for where, value, _, _ in entries if " sample " in f" {where} "]
+    if samples:
+        return f"mean {number(sum(samples) / len(samples))} ({len(samples)} samples)"
+    return " / ".join(number(value) for value in typical) or "-"
+
+
 def summary(rows, values):
     """One line per row: limit, minimum, typical (tt) and maximum, unit, view, bench."""
     grouped = {}
@@ -88,13 +106,13 @@ def summary(rows, values):
         typical = [value for where, value, _, _ in entries if corner_of(where) == "tt"]
         if len(entries) == 1 and corner_of(entries[0][0]) is None:
             typical = numbers
-        views = sorted({VIEWS.get(netlist, netlist) for _, _, _, netlist in entries})
         bench = row["figure"].split(".")[0]
+        views = sorted({BENCH_VIEWS.get(bench) or VIEWS.get(netlist, netlist) for _, _, _, netlist in entries})
         lines.append([
             name + (" (stretch)" if row.get("stretch") else ""),
             limit_text(row),
             number(min(numbers)),
-            " / ".join(number(value) for value in typical) or "-",
+            typical_text(entries, typical),
             number(max(numbers)),
             entries[0][2] or row.get("unit", ""),
             ", ".join(views),

@@ -142,7 +142,7 @@ def plot_tune(root, output):
 def pn_parts(root):
     """The phase-noise parts of each corner's pn run, in dBc/Hz."""
     parts = {}
-    for corner, path in runs(root, "pn", "run.log"):
+    for corner, path in runs(root, "pn", "command.log"):
         figures = read_figures(path)
         missing = [name for name, _ in PN_PARTS + [("pn_1mhz_dbc", "")] if name not in figures]
         if missing:
@@ -176,7 +176,7 @@ def plot_pn(root, output):
 def band_points(folder):
     """Carrier and phase noise of every pn run under folder, by corner."""
     points = {}
-    for corner, path in runs(folder, ".", "run.log"):
+    for corner, path in runs(folder, ".", "command.log"):
         figures = read_figures(path)
         if "f_ghz" not in figures or "pn_1mhz_dbc" not in figures:
             raise PlotError(f"{path}: no f_ghz or pn_1mhz_dbc")

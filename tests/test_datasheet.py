@@ -8,6 +8,7 @@ ROWS = {
     "phase_noise": {"name": "phase_noise", "figure": "pn.pn_1mhz_dbc", "max": -100},
     "lo_swing": {"name": "lo_swing", "figure": "vco.lo_vppd", "min": 0.6},
     "core_area": {"name": "core_area", "figure": "crav_core.area_um2", "max": 1250},
+    "divider_vce": {"name": "divider_vce", "figure": "divider.vce_max_v", "max": 1.6},
 }
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -36,7 +37,7 @@ def test_extremes_in_both_orders(tmp_path, first, second):
     (line,) = datasheet.summary(ROWS, datasheet.read_values([path]))
     assert line[2] == "0.77" and line[4] == "0.99"
     assert line[3] == "0.93 / 0.92"
-    assert line[6] == "extracted core, schematic"
+    assert line[6] == "extracted core"
 
 
 def test_a_row_without_corner_is_its_own_typical(tmp_path):
@@ -70,3 +71,16 @@ def test_rows_come_from_the_configurations():
     rows = datasheet.read_rows([datasheet.ROOT / path for path in datasheet.CONFIGS])
     assert rows["phase_noise"]["max"] == -100
     assert "core_area" in rows
+
+
+def test_view_follows_the_bench_then_the_netlist(tmp_path):
+    path = write(tmp_path, "divider_vce,tt,1.27,V,schematic\ncore_area,box,1172,um2,layout\n")
+    divider, area = datasheet.summary(ROWS, datasheet.read_values([path]))
+    assert divider[6] == "schematic" and area[6] == "extracted core"
+
+
+def test_mismatch_samples_give_their_mean(tmp_path):
+    path = write(tmp_path, "lo_swing,tt vtune=0.1 sample 1,0.8,V,schematic\n"
+                           "lo_swing,tt vtune=0.1 sample 2,1.0,V,schematic\n")
+    (line,) = datasheet.summary(ROWS, datasheet.read_values([path]))
+    assert line[2:5] == ["0.8", "mean 0.9 (2 samples)", "1"]

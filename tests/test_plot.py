@@ -70,13 +70,13 @@ def test_pn_parts_need_every_part(tmp_path):
     for corner, tank in (("tt", -109.3), ("ff_hot", -108.0)):
         folder = tmp_path / "pn" / corner
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(
+        (folder / "command.log").write_text(
             f"pn_1mhz_dbc = -104\npn_tank_dbc = {tank}\npn_devices_dbc = -109\n"
             "pn_vtune_dbc = -109\npn_tail_dbc = -120\n")
     parts = plot.pn_parts(tmp_path)
     assert parts["tt"]["pn_tank_dbc"] == -109.3
     assert parts["ff_hot"]["pn_tank_dbc"] == -108.0
-    (tmp_path / "pn" / "tt" / "run.log").write_text("pn_1mhz_dbc = -104\n")
+    (tmp_path / "pn" / "tt" / "command.log").write_text("pn_1mhz_dbc = -104\n")
     with pytest.raises(plot.PlotError):
         plot.pn_parts(tmp_path)
 
@@ -85,7 +85,7 @@ def test_band_points_sorted_by_carrier(tmp_path):
     for name, f, pn in (("tt_vtune_1.1", 24.5, -103.0), ("tt_vtune_0.1", 21.4, -105.0)):
         folder = tmp_path / name
         folder.mkdir()
-        (folder / "run.log").write_text(f"f_ghz = {f}\npn_1mhz_dbc = {pn}\n")
+        (folder / "command.log").write_text(f"f_ghz = {f}\npn_1mhz_dbc = {pn}\n")
     assert plot.band_points(tmp_path) == {"tt": [(21.4, -105.0), (24.5, -103.0)]}
 
 
