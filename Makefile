@@ -62,8 +62,10 @@ third-harmonic: deps
 
 # The datasheet's plots, from the last sign-off run and make pn-band at CORNER=tt and CORNER=ss
 RUN_FOLDER = build/signoff/crav/spec
+RUN_NAME ?= the last sign-off run
 
 datasheet: deps
+	$(PYTHON) -m crav.datasheet "$(RUN_NAME)" doc/rows.rst $(RUN_FOLDER)/values.csv build/signoff/crav_core/spec/values.csv
 	$(PYTHON) -m crav.plot tune $(RUN_FOLDER) doc/tune.png
 	$(PYTHON) -m crav.plot pn $(RUN_FOLDER) doc/pn_parts.png
 	$(PYTHON) -m crav.plot startup $(RUN_FOLDER) doc/startup.png

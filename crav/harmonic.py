@@ -45,7 +45,8 @@ def sim(project, bench, out, corner, vtune=None):
         command += ["--at", f"vtune={vtune:.4f}"]
     result = subprocess.run(command, cwd=project, capture_output=True, text=True)
     (Path(out).parent / f"{bench}.log").write_text(result.stdout + result.stderr)
-    logs = sorted(Path(out).glob(f"spec/{bench}/*/run.log"))
+    # a command bench logs to command.log, a deck to run.log
+    logs = sorted(Path(out).glob(f"spec/{bench}/*/{'command' if bench == 'pn' else 'run'}.log"))
     if result.returncode != 0 or len(logs) != 1:
         raise HarmonicError(f"{bench} in {project} failed or left {len(logs)} run logs (see {out})")
     return read_figures(logs[0])
