@@ -206,6 +206,9 @@ def plot_startup(root, output, corner="ss_cold"):
     if not chosen:
         raise PlotError(f"no startup.data at {corner} under {Path(root) / 'startup'}")
     time, (tank, bias) = read_wrdata(chosen[0], 2)
+    # the first 10 ns hold the whole start-up
+    shown = time <= 10e-9
+    time, tank, bias = time[shown], tank[shown], bias[shown]
     plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     top.plot(time * 1e9, tank, linewidth=0.3)

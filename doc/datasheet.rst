@@ -116,7 +116,31 @@ ss_cold    -104.9      2.68        2.89        187.5
 ff_hot     -103.1      3.19        4.22        184.1
 =========  ==========  ==========  ==========  ===========
 
-HARMONIC_SECTION
+What the third harmonic buys
+----------------------------
+
+``make third-harmonic CORNER=tt`` runs the pn and vco benches at tt on the
+schematic core twice, once with the tank as built and once with the
+tertiary coil cut from 70 to 20 pH. That moves the third mode from 82 GHz to
+about 150 GHz and leaves the 53 GHz mode where it was, so 3f0 is no longer
+bracketed. The vco bench runs at the VTUNE that the pn search found for
+23 GHz.
+
+=============================  ========  ===============
+Figure                         As built  Third mode moved
+=============================  ========  ===============
+phase noise at 1 MHz (dBc/Hz)  -103.7    -104.7
+carrier (GHz)                  22.93     22.93
+ISF rms (V/fC)                 0.00401   0.00384
+drain amplitude (V)            0.564     0.566
+v3/v1 at the drains            0.024     0.026
+=============================  ========  ===============
+
+On this estimate the bracket buys nothing at tt. The tank with its third
+mode moved away comes out 1.0 dB better, with a 4% smaller ISF rms, and the
+third harmonic at the drains is 2.4% and 2.6% of the fundamental in the two
+cases, so it is small either way. The tank stays as built, and the
+comparison is recorded as it came out.
 
 Start-up, power and stress
 --------------------------
@@ -131,9 +155,9 @@ and corner by ``signoff sim``, since the sign-off run keeps no waveforms.
 Core and buffer with their references take 10.0 mW at tt with the test path
 off. The test path (divider, converter and their bias) takes 36.8 mW with it
 on, and VCC draws 0.16 uA with it off (power bench). The test logic adds
-LOGIC_POWER at 420 MHz of divided clock (make sta, the flow's power report
+2.05 mW at 420 MHz of divided clock (make sta, the flow's power report
 at the typical stdcell corner with vectorless activity), so the test path
-takes about TEST_TOTAL in all. Turning the test path on moves the frequency
+takes about 38.9 mW in all. Turning the test path on moves the frequency
 by 0.028%. The largest gate-oxide voltage of the pair and varactors is 1.62
 V at ff_hot and VTUNE 0.1 V, under the 1.65 V thin-oxide VGS limit of the
 IHP SG13G2 process specification (Section 2.1).
@@ -155,7 +179,7 @@ before each rising edge. TEST_EN low returns the logic to idle with DONE
 low. The logic bench (Icarus, 88 cases against a reference model) and the
 reset test (1296 output bits sampled after reset) meet their rows. The
 test logic routes with no violation through the stock OpenROAD flow, with
-setup slack SETUP_SLACK and hold slack HOLD_SLACK at the slow and fast
+setup slack 0.299 ns and hold slack 0.067 ns at the slow and fast
 stdcell corners with a 5% derate (make sta).
 
 CODES_SECTION

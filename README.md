@@ -79,11 +79,11 @@ maximum, and the plots.
 | divider_vce | at most 1.5 V | 1.33 | 1.27 | 1.33 | 1.18 | divider | schematic |
 | divider_mismatch, ratio | 63.9 to 64.1 | 63.971 | 63.971 to 63.988 (10 samples) | | | divider | schematic |
 MODEL_ROWS
-| logic_bench, failures | 0 | LOGIC_FAILURES | | | | logic (Icarus) | RTL |
-| logic_reset, unknown outputs | 0 | LOGIC_UNKNOWN | | | | logic (Icarus) | RTL |
-| sta_setup, slack | at least 0 ns | SETUP_SLACK | | | | flow (slow and fast, 5% derate) | routed |
-| sta_hold, slack | at least 0 ns | HOLD_SLACK | | | | flow (slow and fast, 5% derate) | routed |
-| route_violations | 0 | ROUTE_VIOLATIONS | | | | flow | routed |
+| logic_bench, failures | 0 | 0 of 88 cases | | | | logic (Icarus) | RTL |
+| logic_reset, unknown outputs | 0 | 0 of 1296 bits | | | | logic (Icarus) | RTL |
+| sta_setup, slack | at least 0 ns | 0.299 | | | | flow (slow and fast, 5% derate) | routed |
+| sta_hold, slack | at least 0 ns | 0.067 | | | | flow (slow and fast, 5% derate) | routed |
+| route_violations | 0 | 0 | | | | flow | routed |
 | peak_oxide (own row) | at most 1.65 V | 1.62 | 1.51, 1.03 | 1.37, 1.10 | 1.62, 0.96 | vco (VTUNE 0.1, 1.1) | extracted |
 | vco_mismatch_swing (own row) | at least 0.6 Vppd | 0.87 | 0.87 to 0.96 (10 samples, both VTUNE ends) | | | vco | extracted |
 | upper_modes_damped, growth ratio (own row) | at most 0 | -2.67 | -2.67 | -2.70 | -3.25 | modes | extracted |
