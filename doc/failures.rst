@@ -253,3 +253,16 @@ crossing gets ``set_max_delay -ignore_clock_latency`` of one receiving
 period and a hold false path. The platform also reads ABC's clock period
 from a literal ``-period`` in the SDC, and a period given through a Tcl
 variable read as 0, so flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS itself.
+
+Third harmonic: the bracket showed no phase-noise benefit
+---------------------------------------------------------
+
+``make third-harmonic CORNER=tt`` compared the tank as built with the same
+core and a 20 pH tertiary coil, which moves the third mode from 82 to about
+150 GHz. On the schematic the pn estimate gave -103.7 dBc/Hz as built and
+-104.7 with the mode moved, with ISF rms 0.00401 and 0.00384 V/fC and v3/v1
+of 2.4% and 2.6%. The estimate shows no benefit from bracketing 3f0 at tt.
+The cause is not found yet. The third harmonic at the drains is small in
+both cases (|Z(3f0)|/|Z(f0)| is 0.17 as built), and the estimate takes its
+device noise from frozen bias points, so a run with a larger v3/v1 is the
+next step. The tank is unchanged.
