@@ -22,20 +22,32 @@ def kit_osdi():
     return models
 
 
-def run(deck, folder, name):
-    """Writes deck to folder/name.sp, runs ngspice in batch and returns its output."""
+def run(deck, folder, name, models=(), fatal=()):
+    """Writes deck to folder/name.sp, runs ngspice in batch and returns its output.
+
+    models lists compiled Verilog-A models to load beside the kit's. A line
+    of output that contains one of the texts in fatal stops the run at once
+    and is reported as its error.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in kit_osdi()))
+    (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in [*kit_osdi(), *models]))
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
+    lines = []
+    with subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if any(text in line for text in fatal):
+                process.kill()
+                break
+    output = "".join(lines)
     (folder / f"{name}.log").write_text(output)
     errors = [line for line in output.splitlines()
-              if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower()]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit {result.returncode}"
+              if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower()
+              or any(text in line for text in fatal)]
+    if process.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit {process.returncode}"
         raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")
     return output
 
