@@ -9,7 +9,7 @@ K13 ?= 0.30
 K23 ?= 0.25
 RUN = $(PYTHON) -m crav.run
 
-.PHONY: all deps rtl tank tune pn count crossings core-pex sta test signoff clean
+.PHONY: all deps rtl tank tune pn count crossings model-records core-pex sta test signoff clean
 
 all: rtl
 
@@ -42,6 +42,15 @@ count: deps rtl
 # Outside CI: the shortest benches at the corner crossings, into doc/crossings.rst
 crossings: deps rtl build/layout/crav_core.gds
 	$(PYTHON) -m crav.crossings -j 2
+
+# Outside CI: the model bench, then the model's tuning curve and codes, into doc/records
+model-records: deps rtl build/layout/crav_core.gds
+	@echo "make $@: the model bench at $(CORNER) (11 block runs of the extracted core, about 6 CPU-minutes)," \
+	  "then the model alone at 101 VTUNE points (about 1 minute) and through the counter" \
+	  "at 5 VTUNE points for each WSEL 0 to 15 (about 40 minutes)"
+	rm -rf build/records/$(CORNER)
+	$(RUN) model --corner $(CORNER) --out build/records/$(CORNER)
+	$(PYTHON) -m crav.records build/records/$(CORNER)
 
 # SCHEMATICS names the folder of crav_core.sp that the extraction is matched to
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
