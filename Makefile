@@ -47,7 +47,7 @@ crossings: deps rtl build/layout/crav_core.gds
 model-records: deps rtl build/layout/crav_core.gds
 	@echo "make $@: the model bench at $(CORNER) (11 block runs of the extracted core, about 6 CPU-minutes)," \
 	  "then the model alone at 101 VTUNE points (about 1 minute) and through the counter" \
-	  "at 5 VTUNE points for each WSEL 0 to 15 (about 40 minutes)"
+	  "at 5 VTUNE points for each WSEL 0 to 15 (about 25 CPU-minutes)"
 	rm -rf build/records/$(CORNER)
 	$(RUN) model --corner $(CORNER) --out build/records/$(CORNER)
 	$(PYTHON) -m crav.records build/records/$(CORNER)

@@ -130,7 +130,7 @@ def read_knots(path):
 
 def build(folder):
     """Compiles the model with OpenVAF into folder and returns the OSDI file."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / "crav_vco.osdi"
     target.unlink(missing_ok=True)

@@ -149,7 +149,11 @@ module crav_vco(VDD, VSS, VTUNE, LO_P, LO_N, DIV_CLK);
 
         // Phase in radians, d(phase)/dt = 2 pi f. It starts at zero in the
         // operating point, where $abstime is zero, and the leak of 1e-3 per
-        // second only gives the node a DC path.
+        // second only gives the node a DC path. The phase grows without
+        // bound, which is safe because its equation is linear: each Newton
+        // step solves it exactly and the integrators are exact for a ramp,
+        // so the solver's relative tolerance on a node of 1e4 rad costs no
+        // phase.
         started = $abstime > 0 ? 1.0 : 0.0;
         I(phase) <+ tau * ddt(V(phase));
         I(phase) <+ -tau * `M_TWO_PI * freq * started;
