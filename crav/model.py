@@ -247,7 +247,14 @@ def compare(corner, folder, name=""):
         print(describe("core", point))
     for point in model:
         print(describe("model", point))
-    ends = [model[0].f, model[-1].f]
+    return bench_figures(knots, core, model)
+
+
+def bench_figures(knots, core, model):
+    """The bench's figures from the block runs at and between the knots and the model's runs."""
+    ends = [point.f for point in model if point.vtune in (KNOTS[0], KNOTS[-1])]
+    if len(ends) != 2:
+        raise ModelError("the model needs one run at each end of the tuning range")
     return {
         "f_error_pct": worst_error(core, model),
         "knot_error_pct": worst_error([knots[0], knots[-1]], model),

@@ -83,6 +83,23 @@ def test_worst_error_needs_every_point():
         model.worst_error([], [point(0.2, 22e9)])
 
 
+def test_bench_figures_pick_the_worst_in_either_order():
+    knots = [model.Point(vtune, 21e9 + vtune * 3e9, 0.5, 1.0, 8e-3) for vtune in model.KNOTS]
+    core = [model.Point(vtune, 21e9 + vtune * 3e9, 0.5, 1.0, 8e-3) for vtune in model.BETWEEN]
+    runs = [model.Point(0.1, 21.3e9, 0.5, 0.9, 8.1e-3), model.Point(0.6, 22.9e9, 0.5, 0.7, 8.4e-3),
+            model.Point(1.1, 24.3e9, 0.5, 0.8, 8.2e-3)]
+    runs += [model.Point(vtune, 21e9 + vtune * 3e9, 0.5, 1.0, 8e-3) for vtune in (0.2, 0.4, 0.8, 1.0)]
+    for order in (runs, runs[::-1]):
+        figures = model.bench_figures(knots, core, order)
+        assert figures["f_min_ghz"] == pytest.approx(21.3)
+        assert figures["f_max_ghz"] == pytest.approx(24.3)
+        assert figures["lo_vppd"] == pytest.approx(0.7)
+        assert figures["supply_ma"] == pytest.approx(8.4)
+        assert figures["f_error_pct"] == pytest.approx(100 * 0.1e9 / 22.8e9)
+    with pytest.raises(model.ModelError):
+        model.bench_figures(knots, core, runs[1:])
+
+
 # knot table
 
 def test_knot_table_round_trip(tmp_path):
