@@ -31,11 +31,11 @@ class ModelError(RuntimeError):
 class Point:
     """One operating point, from the transistors or from the model."""
 
-    vtune: float
-    f: float
-    amplitude: float
-    lo_vppd: float
-    supply: float
+    vtune: float      # V
+    f: float          # Hz
+    amplitude: float  # differential LO peak at LO_P, LO_N (V)
+    lo_vppd: float    # differential peak-to-peak at the mixer-input model (V)
+    supply: float     # mean current from VDD (A)
 
 
 # measurements
