@@ -62,7 +62,7 @@ The coils are 280, 315 and 70 pH with couplings K12, K13 and K23 of 0.50,
 0.02 and 0.22, each with the Q model of the plan (Q 15 at 23 and 69 GHz),
 and with 3.8, 3.0 and 1.1 pH of lead from the drawn core's pins. The upper
 modes sit near 52 and 82 GHz and bracket 3f0 by at least 8.0% (ss_cold).
-|Z(3f0)|/|Z(f0)| at the drains is 0.17 at tt, 0.16 at ss_cold and 0.19 at
+``|Z(3f0)|/|Z(f0)|`` at the drains is 0.17 at tt, 0.16 at ss_cold and 0.19 at
 ff_hot. The pair's gates take the secondary, so both upper modes are damped
 with the pair biased (growth ratio -2.7 to -3.2), and a run forced into the
 52 GHz mode returns to the fundamental at every corner and both VTUNE ends
@@ -187,7 +187,26 @@ CODES_SECTION
 Model
 -----
 
-MODEL_SECTION
+model/crav_vco.va is a continuous-time Verilog-A model compiled by
+OpenVAF. Its phase is the integral of 2 pi f(VTUNE), LO_P and LO_N carry A
+cos(phase) about their common mode, a tone at f/64 drives DIV_CLK through an
+XSPICE bridge in the bench, and it draws the measured supply current from
+VDD. f(VTUNE) is a shape-preserving cubic through six knots at VTUNE 0.1,
+0.3, 0.5, 0.7, 0.9 and 1.1 V, each from a vco block run on the extracted
+core at the corner being judged, and the amplitude and current come from the
+same runs. The model bench (crav/model.py) then runs the core and the model
+at 0.2, 0.4, 0.6, 0.8 and 1.0 V, between the knots.
+
+=========  ============  ==========  ==========  ==========  ==========
+Corner     f error (%)   f_min       f_max       LO          Supply
+=========  ============  ==========  ==========  ==========  ==========
+tt         0.19          21.39 GHz   24.46 GHz   0.96 Vppd   8.71 mA
+ss_cold    0.11          21.16 GHz   24.22 GHz   0.82 Vppd   8.28 mA
+ff_hot     0.13          21.60 GHz   24.19 GHz   0.78 Vppd   8.96 mA
+=========  ============  ==========  ==========  ==========  ==========
+
+The planted fault tank_coil_key types the secondary coil as 415 pH in place
+of 315 pH. The model's band then falls, and model_coverage_high fails.
 
 Drawn core
 ----------

@@ -263,4 +263,4 @@ core and a 20 pH tertiary coil, which moves the third mode from 82 to about
 -104.7 with the mode moved, with ISF rms 0.00401 and 0.00384 V/fC and v3/v1
 of 2.4% and 2.6%. The estimate shows no benefit from bracketing 3f0 at tt.
 The cause is not found yet. The third harmonic at the drains is small in
-both cases (|Z(3f0)|/|Z(f0)| is 0.17 as built). The tank is unchanged.
+both cases (``|Z(3f0)|/|Z(f0)|`` is 0.17 as built). The tank is unchanged.

@@ -78,7 +78,9 @@ maximum, and the plots.
 | power_test | at most 40 mW | 36.8 | 36.8 | | | power | extracted |
 | divider_vce | at most 1.5 V | 1.33 | 1.27 | 1.33 | 1.18 | divider | schematic |
 | divider_mismatch, ratio | 63.9 to 64.1 | 63.971 | 63.971 to 63.988 (10 samples) | | | divider | schematic |
-MODEL_ROWS
+| model_agreement, f error | at most 1% | 0.19 | 0.19 | 0.11 | 0.13 | model (VTUNE 0.2 to 1.0 between the knots) | model against extracted |
+| model_coverage_low, f_min (own row) | at most 22.5 GHz | 21.60 | 21.39 | 21.16 | 21.60 | model | model |
+| model_coverage_high, f_max (own row) | at least 23.5 GHz | 24.19 | 24.46 | 24.22 | 24.19 | model | model |
 | logic_bench, failures | 0 | 0 of 88 cases | | | | logic (Icarus) | RTL |
 | logic_reset, unknown outputs | 0 | 0 of 1296 bits | | | | logic (Icarus) | RTL |
 | sta_setup, slack | at least 0 ns | 0.299 | | | | flow (slow and fast, 5% derate) | routed |
@@ -95,7 +97,11 @@ MODEL_ROWS
 | tuning_range (stretch) | at least 14% | 13.4 | 13.4 | | | tune | extracted |
 | vco_mismatch_f0, sigma (stretch, own row) | at most 0.2 GHz | 0.013 | 0.009 at VTUNE 0.1, 0.013 at 1.1 | | | vco | extracted |
 
-The logic, flow and model figures come from RESULT_RUNS. The crossings of
+The logic, flow and model figures come from runs made after that one: the
+logic bench by `signoff sim signoff/crav.toml logic`, the flow by `make sta`
+at commit 4d4aaa6 (routed netlist, RCX parasitics), and the model by
+`signoff sim signoff/crav.toml model` at each corner before the model was
+merged. The crossings of
 the corners are in doc/crossings.rst.
 
 That run ended in SIGNOFF PASS for signoff/crav_core.toml and SIGNOFF OPEN
