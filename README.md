@@ -129,8 +129,9 @@ installs the system packages and prints `signoff/pending`.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog,
-Magic, KLayout with its Python module (`$PYTHON_EXE`), netgen, GNU make, and
-the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
+Magic, KLayout with its Python module (`$PYTHON_EXE`), netgen, OpenVAF,
+OpenROAD and Yosys with the stock OpenROAD-flow-scripts under `$FLOW_HOME`,
+GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 on the pending list, `signoff/pending`, which names each figure not yet met and
 each part not yet built.
