@@ -224,12 +224,58 @@ def plot_startup(root, output, corner="ss_cold"):
     return output
 
 
-KINDS = {"tune": plot_tune, "pn": plot_pn, "startup": plot_startup}
+def read_codes(path):
+    """Rows of a code record: (wsel, f_ghz, code, expected) for each run that
+    finished, and the count of runs that failed."""
+    import csv
+    lines = [line for line in read_text(path).split("\n") if line and not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    needed = {"wsel", "f_ghz", "code", "expected", "error"}
+    if not needed <= set(reader.fieldnames or []):
+        raise PlotError(f"{path}: no column {', '.join(sorted(needed - set(reader.fieldnames or [])))}")
+    finished, failed = [], 0
+    for row in reader:
+        if row["error"]:
+            failed += 1
+            continue
+        try:
+            finished.append((int(row["wsel"]), float(row["f_ghz"]), float(row["code"]), float(row["expected"])))
+        except ValueError:
+            raise PlotError(f"{path}: not a number in {row}") from None
+    if not finished:
+        raise PlotError(f"{path}: no run finished")
+    return finished, failed
+
+
+def plot_codes(path, output):
+    finished, failed = read_codes(path)
+    plt = pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 6))
+    for wsel in sorted({row[0] for row in finished}):
+        rows = sorted(row for row in finished if row[0] == wsel)
+        f = [row[1] for row in rows]
+        top.semilogy(f, [row[2] for row in rows], marker=".", label=f"WSEL {wsel}")
+        bottom.plot(f, [row[2] - row[3] for row in rows], marker=".")
+    top.set_ylabel("code")
+    bottom.set_ylabel("code - f T / 64")
+    bottom.set_xlabel("frequency (GHz)")
+    bottom.axhspan(-1, 1, color="0.9")
+    top.legend(fontsize=6, ncol=4)
+    top.set_title(f"model in d_cosim, {len(finished)} runs, {failed} failed", fontsize=10)
+    for axes in (top, bottom):
+        axes.grid(True)
+    output = save(figure, output)
+    plt.close(figure)
+    return output
+
+
+KINDS = {"tune": plot_tune, "pn": plot_pn, "startup": plot_startup, "codes": plot_codes}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     usage = ("usage: python3 -m crav.plot tune|pn|startup RUN_FOLDER [OUTPUT]\n"
+             "       python3 -m crav.plot codes RECORD.csv [OUTPUT]\n"
              "       python3 -m crav.plot band OUTPUT FOLDER...")
     try:
         if len(argv) >= 3 and argv[0] == "band":

@@ -200,7 +200,7 @@ at 0.2, 0.4, 0.6, 0.8 and 1.0 V, between the knots.
 =========  ============  ==========  ==========  ==========  ==========
 Corner     f error (%)   f_min       f_max       LO          Supply
 =========  ============  ==========  ==========  ==========  ==========
-tt         0.19          21.39 GHz   24.46 GHz   0.96 Vppd   8.71 mA
+tt         0.19          21.39 GHz   24.46 GHz   0.92 Vppd   8.71 mA
 ss_cold    0.11          21.16 GHz   24.22 GHz   0.82 Vppd   8.28 mA
 ff_hot     0.13          21.60 GHz   24.19 GHz   0.78 Vppd   8.96 mA
 =========  ============  ==========  ==========  ==========  ==========

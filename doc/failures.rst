@@ -264,3 +264,13 @@ core and a 20 pH tertiary coil, which moves the third mode from 82 to about
 of 2.4% and 2.6%. The estimate shows no benefit from bracketing 3f0 at tt.
 The cause is not found yet. The third harmonic at the drains is small in
 both cases (``|Z(3f0)|/|Z(f0)|`` is 0.17 as built). The tank is unchanged.
+
+Model records: the LO on stalled the d_cosim runs
+-------------------------------------------------
+
+With the model's LO outputs on, a code run at WSEL 2 printed "XSPICE time is
+behind vtime" at about 162 ns and then went on in ever smaller steps. It
+looks as if d_cosim cannot step back after ngspice rejects a time step. The
+code runs of ``make model-records`` now hold the LO off (lo_on = 0) at every
+WSEL, so the step follows the 360 MHz tone, and a run that prints that line
+is stopped and recorded as a failed row.
