@@ -15,7 +15,8 @@ schematics with estimated wire loads. Unless another run is named, a figure
 comes from the sign-off run of ``.ci/run`` at commit 26a3847 (``signoff
 run`` on signoff/crav_core.toml and signoff/crav.toml, fixed seeds). The
 model's figures come from the model bench (``signoff sim signoff/crav.toml
-model`` at each corner).
+model`` at ss_cold and ff_hot, and the same bench inside ``make
+model-records`` at tt).
 
 Corners
 -------

@@ -99,9 +99,9 @@ maximum, and the plots.
 
 The logic, flow and model figures come from runs made after that one: the
 logic bench by `signoff sim signoff/crav.toml logic`, the flow by `make sta`
-at commit 4d4aaa6 (routed netlist, RCX parasitics), and the model by
-`signoff sim signoff/crav.toml model` at each corner before the model was
-merged. The crossings of
+at commit 4d4aaa6 (routed netlist, RCX parasitics), and the model by the
+model bench (`signoff sim signoff/crav.toml model` at ss_cold and ff_hot,
+and the same bench inside `make model-records` at tt). The crossings of
 the corners are in doc/crossings.rst.
 
 That run ended in SIGNOFF PASS for signoff/crav_core.toml and SIGNOFF OPEN
