@@ -70,6 +70,7 @@ datasheet: deps
 	$(PYTHON) -m crav.plot pn $(RUN_FOLDER) doc/pn_parts.png
 	$(PYTHON) -m crav.plot startup $(RUN_FOLDER) doc/startup.png
 	$(PYTHON) -m crav.plot band doc/pn_band.png build/make/pn_band_tt/spec/pn build/make/pn_band_ss/spec/pn
+	$(PYTHON) -m crav.plot codes doc/records/code_tt.csv doc/codes.png
 
 # Outside CI: the model bench, then the model's tuning curve and codes, into doc/records
 model-records: deps rtl build/layout/crav_core.gds

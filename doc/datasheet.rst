@@ -183,7 +183,18 @@ test logic routes with no violation through the stock OpenROAD flow, with
 setup slack 0.299 ns and hold slack 0.067 ns at the slow and fast
 stdcell corners with a 5% derate (make sta).
 
-CODES_SECTION
+Code against frequency
+----------------------
+
+.. image:: codes.png
+
+``make model-records CORNER=tt`` drives the counter RTL in d_cosim with the
+model's f/64 tone at five VTUNE points for every WSEL, 80 runs in all, with
+the model's LO held off so that the time step follows the 360 MHz tone. All
+80 runs raised DONE, and every code is within 0.92 of f x T / 64 (model,
+records in doc/records/code_tt.csv). The same command writes the tuning
+curve at 101 VTUNE points to doc/records/tuning_tt.csv. Records at ss_cold
+and ff_hot have not been made.
 
 Model
 -----
@@ -228,7 +239,8 @@ Plots
 -----
 
 tune.png, pn_parts.png and startup.png are drawn by ``python3 -m crav.plot``
-and pn_band.png by ``python3 -m crav.plot band``, all through ``make
-datasheet``, from the sign-off run's folder and the pn-band runs. rows.rst
+from the sign-off run's folder, pn_band.png by ``python3 -m crav.plot band``
+from the pn-band runs and codes.png by ``python3 -m crav.plot codes`` from
+the code record, all through ``make datasheet``. rows.rst
 is written by ``python3 -m crav.datasheet`` from the sign-off run's
 values.csv files.
