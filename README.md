@@ -148,6 +148,7 @@ Other targets:
 | `make core-pex` | draws the core with layout/crav_core.tcl in Magic and extracts it with `signoff extract` (build/extracted/crav_core.spice) |
 | `make crossings` | outside CI: the shortest benches at the crossings of the corners, written to doc/crossings.rst (about 50 minutes on two cores) |
 | `make sta` | the test logic through the stock OpenROAD flow (ihp-sg13g2, sg13g2_stdcell), then timing at the slow and fast corners with a 5% derate and the power at 420 MHz of divided clock (2 to 5 minutes) |
+| `make model-records CORNER=tt` | outside CI: the model bench at CORNER, then the model's tuning curve at 101 VTUNE points and its codes through the counter for every WSEL, into doc/records (about 35 CPU-minutes) |
 | `make datasheet RUN_NAME=...` | the datasheet's plots and rows table from the last sign-off run in build/signoff and the pn-band runs |
 
 An unknown corner, a VTUNE outside 0.1 to 1.1 V or a missing kit stops a
@@ -166,4 +167,5 @@ target with a message and a non-zero exit.
 | crav/ | Python: the make front end, the tank modes, the modes post-processing, the phase-noise estimate, waveform measurements, the logic and flow runners, the datasheet's plots and table |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the datasheet, the design review table, the crossings report and the design failures met so far |
+| model/ | crav_vco.va, the Verilog-A model (doc/model.rst) |
+| doc/ | the datasheet, the model's description and records, the design review table, the crossings report and the design failures met so far |
