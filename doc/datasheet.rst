@@ -38,8 +38,9 @@ Rows
 Each row is held at every corner named in signoff/crav.limits.toml, and the
 table gives its smallest value, the value at tt (both VTUNE ends where the
 bench runs two) and its largest, from the sign-off run of ``.ci/run`` at
-commit f878134. That run gave the same transistor figures as the one at
-26a3847 that the sections below quote. "extracted core" means the bench holds the
+commit f878134. Its transistor figures equal those of the run at 26a3847 that
+the sections below quote, except one count error that differs in the sixth
+digit. "extracted core" means the bench holds the
 drawn core's extraction with the other blocks as schematics. Stretch rows
 gate nothing.
 
