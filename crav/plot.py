@@ -111,10 +111,12 @@ def pyplot():
 
 
 def save(figure, output):
+    """Writes the figure to output and closes it."""
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.tight_layout()
     figure.savefig(output, dpi=100)
+    pyplot().close(figure)
     return output
 
 
@@ -134,9 +136,7 @@ def plot_tune(root, output):
     for axes in (top, middle, bottom):
         axes.grid(True)
     top.legend()
-    output = save(figure, output)
-    plt.close(figure)
-    return output
+    return save(figure, output)
 
 
 def pn_parts(root):
@@ -168,9 +168,7 @@ def plot_pn(root, output):
     axes.set_ylim(floor, -95)
     axes.legend(fontsize=8, ncol=3)
     axes.grid(True, axis="y")
-    output = save(figure, output)
-    plt.close(figure)
-    return output
+    return save(figure, output)
 
 
 def band_points(folder):
@@ -196,9 +194,7 @@ def plot_band(folders, output):
     axes.set_ylabel("at 1 MHz (dBc/Hz)")
     axes.grid(True)
     axes.legend()
-    output = save(figure, output)
-    plt.close(figure)
-    return output
+    return save(figure, output)
 
 
 def plot_startup(root, output, corner="ss_cold"):
@@ -219,9 +215,7 @@ def plot_startup(root, output, corner="ss_cold"):
     top.set_title(f"start-up at {corner}", fontsize=10)
     for axes in (top, bottom):
         axes.grid(True)
-    output = save(figure, output)
-    plt.close(figure)
-    return output
+    return save(figure, output)
 
 
 def read_codes(path):
@@ -264,9 +258,7 @@ def plot_codes(path, output):
     top.set_title(f"model in d_cosim, {len(finished)} runs, {failed} failed", fontsize=10)
     for axes in (top, bottom):
         axes.grid(True)
-    output = save(figure, output)
-    plt.close(figure)
-    return output
+    return save(figure, output)
 
 
 KINDS = {"tune": plot_tune, "pn": plot_pn, "startup": plot_startup, "codes": plot_codes}
