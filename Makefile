@@ -76,7 +76,7 @@ $(RUN_FOLDER)/values.csv:
 build/make/pn_band_%/spec/values.csv:
 	$(MAKE) pn-band CORNER=$*
 
-datasheet: deps $(DATASHEET_INPUTS)
+datasheet: deps build/layout/crav_core.gds $(DATASHEET_INPUTS)
 	$(PYTHON) -m crav.datasheet "$(RUN_NAME)" doc/rows.rst $(RUN_FOLDER)/values.csv build/signoff/crav_core/spec/values.csv
 	$(PYTHON) -m crav.datasheet --readme "$(RUN_NAME)" README.md $(RUN_FOLDER)/values.csv build/signoff/crav_core/spec/values.csv
 	$(PYTHON) -m crav.plot tune $(RUN_FOLDER) doc/tune.png
@@ -84,6 +84,7 @@ datasheet: deps $(DATASHEET_INPUTS)
 	$(PYTHON) -m crav.plot startup $(RUN_FOLDER) doc/startup.png
 	$(PYTHON) -m crav.plot band doc/pn_band.png build/make/pn_band_tt/spec/pn build/make/pn_band_ss/spec/pn
 	$(PYTHON) -m crav.plot codes doc/records/code_tt.csv doc/codes.png
+	$(PYTHON) layout/plot_core.py
 
 # Outside CI: the model bench, then the model's tuning curve and codes, into doc/records
 model-records: deps rtl build/layout/crav_core.gds

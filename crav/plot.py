@@ -128,14 +128,17 @@ def plot_tune(root, output):
         top.plot(table[:, 0], table[:, 1], marker="o", label=corner)
         middle.plot(*tuning_gain(table), marker="o", label=corner)
         bottom.plot(table[:, 0], table[:, 3], marker="o", label=corner)
-    top.axhspan(22.5, 23.5, color="0.85")
+    top.axhspan(22.5, 23.5, color="0.85", label="band to cover, 22.5 to 23.5 GHz")
+    bottom.axhline(0.6, color="k", linestyle="--", linewidth=1, label="lo_swing limit, 0.6 Vppd")
     top.set_ylabel("frequency (GHz)")
     middle.set_ylabel("tuning gain (GHz/V)")
     bottom.set_ylabel("LO swing (Vppd)")
     bottom.set_xlabel("VTUNE (V)")
     for axes in (top, middle, bottom):
         axes.grid(True)
-    top.legend()
+    top.legend(fontsize=8)
+    bottom.legend(fontsize=8)
+    top.set_title("tuning, extracted core", fontsize=10)
     return save(figure, output)
 
 
@@ -162,10 +165,11 @@ def plot_pn(root, output):
         heights = [max(parts[corner][name], floor) - floor for corner in corners]
         positions = np.arange(len(corners)) + (index - 2) * width * 0.8
         axes.bar(positions, heights, width * 0.8, bottom=floor, label=label)
-    axes.axhline(-100, color="k", linestyle="--", linewidth=1)
+    axes.axhline(-100, color="k", linestyle="--", linewidth=1, label="limit, -100 dBc/Hz")
     axes.set_xticks(np.arange(len(corners)), corners)
-    axes.set_ylabel("at 1 MHz (dBc/Hz)")
-    axes.set_ylim(floor, -95)
+    axes.set_ylabel("phase noise at 1 MHz (dBc/Hz)")
+    axes.set_title("phase-noise parts, carrier 23 GHz", fontsize=10)
+    axes.set_ylim(floor, -88)
     axes.legend(fontsize=8, ncol=3)
     axes.grid(True, axis="y")
     return save(figure, output)
@@ -189,9 +193,11 @@ def plot_band(folders, output):
         for corner, values in band_points(folder).items():
             values = np.array(values)
             axes.plot(values[:, 0], values[:, 1], marker="o", label=corner)
-    axes.axhline(-100, color="k", linestyle="--", linewidth=1)
+    axes.axhline(-100, color="k", linestyle="--", linewidth=1, label="limit, -100 dBc/Hz")
+    axes.axvspan(22.5, 23.5, color="0.9", label="22.5 to 23.5 GHz")
     axes.set_xlabel("carrier (GHz)")
-    axes.set_ylabel("at 1 MHz (dBc/Hz)")
+    axes.set_ylabel("phase noise at 1 MHz (dBc/Hz)")
+    axes.set_title("phase noise across the band", fontsize=10)
     axes.grid(True)
     axes.legend()
     return save(figure, output)
@@ -202,8 +208,11 @@ def plot_startup(root, output, corner="ss_cold"):
     if not chosen:
         raise PlotError(f"no startup.data at {corner} under {Path(root) / 'startup'}")
     time, (tank, bias) = read_wrdata(chosen[0], 2)
-    # the first 10 ns hold the whole start-up
-    shown = time <= 10e-9
+    figures = read_figures(chosen[0].parent / "run.log")
+    if "t90_ns" not in figures:
+        raise PlotError(f"{chosen[0].parent / 'run.log'}: no t90_ns")
+    t90 = figures["t90_ns"]
+    shown = time <= 15e-9
     time, tank, bias = time[shown], tank[shown], bias[shown]
     plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
@@ -211,10 +220,14 @@ def plot_startup(root, output, corner="ss_cold"):
     top.set_ylabel("drains (V differential)")
     bottom.plot(time * 1e9, bias)
     bottom.set_ylabel("IREF node (V)")
-    bottom.set_xlabel("time (ns)")
-    top.set_title(f"start-up at {corner}", fontsize=10)
+    bottom.set_xlabel("time from the supply ramp (ns)")
+    top.set_title(f"start-up at {corner}, t90 = {t90:.2f} ns against 15 ns", fontsize=10)
     for axes in (top, bottom):
+        axes.axvline(t90, color="k", linestyle="--", linewidth=1)
         axes.grid(True)
+        axes.set_xlim(0, 15)
+    top.annotate("t90", (t90, 0.9), xycoords=("data", "axes fraction"), xytext=(4, 0),
+                 textcoords="offset points", fontsize=8)
     return save(figure, output)
 
 
@@ -244,22 +257,27 @@ def read_codes(path):
 def plot_codes(path, output):
     finished, failed = read_codes(path)
     plt = pyplot()
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 6))
-    for wsel in sorted({row[0] for row in finished}):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 6.5))
+    colours = plt.get_cmap("tab10").colors
+    for index, wsel in enumerate(sorted({row[0] for row in finished})):
         rows = sorted(row for row in finished if row[0] == wsel)
         f = [row[1] for row in rows]
-        top.semilogy(f, [row[2] for row in rows], marker=".", label=f"WSEL {wsel}")
-        bottom.plot(f, [row[2] - row[3] for row in rows], marker=".")
+        style = dict(color=colours[index % 10], marker=MARKERS[index % len(MARKERS)], markersize=4)
+        top.semilogy(f, [row[2] for row in rows], label=f"WSEL {wsel}", **style)
+        bottom.plot(f, [row[2] - row[3] for row in rows], **style)
     top.set_ylabel("code")
-    bottom.set_ylabel("code - f T / 64")
+    bottom.set_ylabel("code - f T / 64 (counts)")
     bottom.set_xlabel("frequency (GHz)")
-    bottom.axhspan(-1, 1, color="0.9")
+    bottom.axhspan(-1, 1, color="0.9", label="count limit, within 1 count")
+    bottom.legend(fontsize=7, loc="lower right")
     top.legend(fontsize=6, ncol=4)
     top.set_title(f"model in d_cosim, {len(finished)} runs, {failed} failed", fontsize=10)
     for axes in (top, bottom):
         axes.grid(True)
     return save(figure, output)
 
+
+MARKERS = ["o", "s", "^", "v", "D", "<", ">", "P", "X", "*", "h", "p", "d", "8", "H", "+"]
 
 KINDS = {"tune": plot_tune, "pn": plot_pn, "startup": plot_startup, "codes": plot_codes}
 

@@ -258,7 +258,8 @@ beside their capacitors. DRC is clean and LVS matches (signoff run on
 signoff/crav_core.toml). The extraction puts 19.4 fF of wiring on each
 drain and 26.5 fF on each secondary pin (the netlist that ``make pn-band``
 simulated), against C1's 6 fF. The picture is drawn by layout/plot_core.py
-from the GDS.
+from the GDS, turned so that the core's length runs across the page with its
+VSS end on the left.
 
 Plots
 -----

@@ -114,3 +114,18 @@ def test_code_record_without_a_finished_run_fails(tmp_path):
     record.write_text("wsel,f_ghz,code\n0,23,11\n")
     with pytest.raises(plot.PlotError):
         plot.read_codes(record)
+
+
+def test_startup_plot_needs_t90(tmp_path):
+    folder = tmp_path / "startup" / "ss_cold"
+    folder.mkdir(parents=True)
+    (folder / "startup.data").write_text("0 0 0 0.1\n1e-9 0.2 1e-9 0.8\n2e-9 -0.4 2e-9 0.9\n")
+    (folder / "run.log").write_text("t_bias_ns = 1.5\n")
+    with pytest.raises(plot.PlotError):
+        plot.plot_startup(tmp_path, tmp_path / "startup.png")
+    (folder / "run.log").write_text("t90_ns = 2.63\n")
+    assert plot.plot_startup(tmp_path, tmp_path / "startup.png").stat().st_size > 0
+
+
+def test_code_plot_gives_each_wsel_its_marker():
+    assert len(set(plot.MARKERS)) == 16
