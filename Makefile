@@ -4,9 +4,9 @@ CORNER ?= tt
 VDD ?=
 T ?=
 VTUNE ?=
-K12 ?= 0.40
-K13 ?= 0.30
-K23 ?= 0.25
+K12 ?= 0.50
+K13 ?= 0.02
+K23 ?= 0.22
 RUN = $(PYTHON) -m crav.run
 
 .PHONY: all deps rtl tank tune pn pn-band count crossings model-records core-pex sta third-harmonic datasheet test signoff clean
