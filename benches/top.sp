@@ -1,12 +1,18 @@
 CRAV whole circuit in test mode counting its own frequency
 .include $ROOT/spice/crav.sp
 .include $ROOT/spice/crav_divider.sp
-.include $ROOT/benches/tank_noise.inc
 .include $ROOT/benches/counter.inc
 
+* Each noise step is a breakpoint. At 5 ps the noise is still white to
+* 100 GHz, while at 1 ps the breakpoints held this run to steps of 0.17 ps.
+.param noise_step=5p
+.include $ROOT/benches/tank_noise.inc
+
 * START rises 1 ns after the REF_CLK edge at t_edge, so the window opens on
-* the third edge after it and lasts 8 cycles (WSEL = 0).
-.param tref=4n t_edge=20n
+* the third edge after it and lasts 8 cycles (WSEL = 0). The counter is ready
+* for it at 28 ns: two REF_CLK edges release its reset, two more bring TEST_EN
+* in, and the window must have been low for four cycles.
+.param tref=4n t_edge=16n
 .csparam t_open={t_edge+3*tref}
 .csparam t_close={t_edge+11*tref}
 .csparam window={8*tref}
@@ -46,7 +52,7 @@ Rwsel0 WSEL0 0 1k
 Rsclk SCLK 0 1k
 Csdo SDO 0 2f
 
-.options method=gear reltol=5e-5
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -241,6 +241,29 @@ minutes. The runs average about 0.18 ps a step, so neither the 2 ps step
 limit nor the saved nodes (the LO pair, DONE and COUNT) are what the time
 goes into.
 
+Cause. The run of commit 49655c5 at tt and VTUNE 0.6 V was repeated with the
+input stage's nodes saved, and stopped again at 49.58 ns on xin_p. Two things
+meet there. First, the input pair saturates at every LO peak: its bases sit
+at VCC - 0.35 V, the level of the on collector, and the LO lifts the on base
+0.2 V higher while the collector falls 0.75 V (the tail's capacitance lets
+the pair draw peaks of about twice its 1.6 mA). The base-collector junction
+of xin_p then reached 0.54 V forward on each LO peak after 30 ns. Second, the
+tank noise source sets a breakpoint every 1 ps, and after each the solver
+restarts at first order with a tenth of the gap. The stop came on such a
+breakpoint (49.580 ns) near an LO peak, with the base-collector junction at
+0.5 V. The same breakpoints explain the run time: 69 230 steps in the first
+12 ns, 0.17 ps each on average, where the same deck with a 5 fC kick in place
+of the noise took 36 384 steps (3 min 22 s against 5 min). About 80% of the
+solver's time is device evaluation, so the step count is the lever.
+
+Fix: the top bench's noise steps every 5 ps (white to 100 GHz still), and
+the bench is back at ``reltol=1e-4``. START rises at 17 ns, when the counter
+is ready for it, so the window opens at 28 ns in place of 32. A run at tt and
+VTUNE 0.6 V then took 18 minutes to DONE at 72 ns (code 11, count_error
+0.19), against 30 minutes in the clean-clone run at e2b08c9. The input
+stage's saturation is mended in the circuit (see the divider's entries
+below).
+
 Flow: clock groups removed the crossing bounds
 ----------------------------------------------
 
