@@ -8,6 +8,8 @@ K12 ?= 0.40
 K13 ?= 0.30
 K23 ?= 0.25
 RUN = $(PYTHON) -m crav.run
+# the drawn blocks that signoff/crav.toml simulates
+LAYOUTS = build/layout/crav_core.gds build/layout/crav_buffer.gds
 
 .PHONY: all deps rtl tank tune pn pn-band count crossings model-records core-pex sta third-harmonic datasheet test signoff clean
 
@@ -29,21 +31,21 @@ build/rtl/crav_counter.vvp: rtl/crav_counter.sv
 tank: deps
 	$(PYTHON) -m crav.tank --k12 $(K12) --k13 $(K13) --k23 $(K23)
 
-tune: deps build/layout/crav_core.gds
+tune: deps $(LAYOUTS)
 	@echo "make tune: the tune bench at $(CORNER), 11 VTUNE points, about 12 minutes on one core"
 	$(RUN) tune --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(VTUNE)"
 	$(PYTHON) -m crav.plot tune build/make/tune/spec build/make/tune/tune.png
 
-pn: deps build/layout/crav_core.gds
+pn: deps $(LAYOUTS)
 	@echo "make pn: the phase-noise estimate at $(CORNER), 7 to 11 minutes on one core"
 	$(RUN) pn --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(VTUNE)"
 
-count: deps rtl build/layout/crav_core.gds
+count: deps rtl $(LAYOUTS)
 	@echo "make count: the whole circuit in test mode at $(CORNER) until DONE, 35 to 50 minutes on one core"
 	$(RUN) top --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(or $(VTUNE),0.6)"
 
 # Outside CI: the shortest benches at the corner crossings, into doc/crossings.rst
-crossings: deps rtl build/layout/crav_core.gds
+crossings: deps rtl $(LAYOUTS)
 	@echo "make crossings: the shortest benches at seven corner crossings, about 50 minutes on 2 cores"
 	$(PYTHON) -m crav.crossings -j 2
 
@@ -51,13 +53,13 @@ crossings: deps rtl build/layout/crav_core.gds
 # points from 0.5 to 0.8 V fall inside 22.5 to 23.5 GHz at tt or ss_cold.
 BAND_VTUNE = 0.1,0.35,0.5,0.55,0.6,0.65,0.7,0.75,0.8,0.85,1.1
 
-pn-band: deps build/layout/crav_core.gds
+pn-band: deps $(LAYOUTS)
 	@echo "make pn-band: the pn bench at $(CORNER) at VTUNE $(BAND_VTUNE), about 50 minutes on 2 cores"
 	rm -rf build/make/pn_band_$(CORNER)
 	$(RUN) pn --corner $(CORNER) --vtune "$(BAND_VTUNE)" --out build/make/pn_band_$(CORNER)
 
 # Outside CI: the tank as built against its third mode moved away, on the schematic
-third-harmonic: deps build/layout/crav_core.gds
+third-harmonic: deps $(LAYOUTS)
 	@echo "make third-harmonic: pn and vco benches at $(CORNER) on two tanks, about 20 minutes on 2 cores"
 	$(PYTHON) -m crav.harmonic $(CORNER)
 
@@ -86,7 +88,7 @@ datasheet: deps $(DATASHEET_INPUTS)
 	$(PYTHON) -m crav.plot codes doc/records/code_tt.csv doc/codes.png
 
 # Outside CI: the model bench, then the model's tuning curve and codes, into doc/records
-model-records: deps rtl build/layout/crav_core.gds
+model-records: deps rtl $(LAYOUTS)
 	@echo "make $@: the model bench at $(CORNER) (11 block runs of the extracted core, about 6 CPU-minutes)," \
 	  "then the model alone at 101 VTUNE points (about 1 minute) and through the counter" \
 	  "at 5 VTUNE points for each WSEL 0 to 15 (about 25 CPU-minutes)"
@@ -105,7 +107,7 @@ core-pex: build/layout/crav_core.gds
 # Magic falls back to its prompt when the script stops, so stdin is closed
 # and the missing GDS is what reports the failure. Magic writes rppd without
 # EXTBlock, which add_extblock.py puts back.
-build/layout/crav_core.gds: layout/crav_core.tcl
+build/layout/%.gds: layout/%.tcl layout/crav_draw.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
@@ -117,19 +119,20 @@ sta: deps
 	@echo "make sta: OpenROAD flow on crav_counter (ihp-sg13g2, 2 cores), then timing and power; takes 2 to 5 minutes"
 	$(PYTHON) -m crav.flow
 
-# Both configurations run even when the first fails, so one CI run shows both.
+# Every configuration runs even when one fails, so one CI run shows them all.
 SIGNOFF_ALL = status=0; \
 	signoff run signoff/crav_core.toml || status=1; \
+	signoff run signoff/crav_buffer.toml || status=1; \
 	signoff run signoff/crav.toml || status=1; \
 	exit $$status
 
-test: deps rtl build/layout/crav_core.gds
-	@echo "make test: the unit tests, then signoff run on both configurations, about an hour on 8 cores"
+test: deps rtl $(LAYOUTS)
+	@echo "make test: the unit tests, then signoff run on the three configurations, about an hour on 8 cores"
 	$(PYTHON) -m pytest -q tests
 	@$(SIGNOFF_ALL)
 
-signoff: deps rtl build/layout/crav_core.gds
-	@echo "make signoff: signoff run on both configurations, about an hour on 8 cores"
+signoff: deps rtl $(LAYOUTS)
+	@echo "make signoff: signoff run on the three configurations, about an hour on 8 cores"
 	@$(SIGNOFF_ALL)
 
 clean:

@@ -36,12 +36,13 @@ def moved_copy(folder):
     if text.count(BUILT) != 1:
         raise HarmonicError(f"{BUILT} is not in {tank} exactly once")
     tank.write_text(text.replace(BUILT, MOVED))
-    # Both tanks hold the same drawn core, so the copy takes its GDS.
-    gds = ROOT / "build" / "layout" / "crav_core.gds"
-    if not gds.is_file():
-        raise HarmonicError(f"no {gds}: run make build/layout/crav_core.gds first")
+    # Both tanks hold the same drawn core and buffer, so the copy takes their GDS.
     (copy / "build" / "layout").mkdir(parents=True)
-    shutil.copy2(gds, copy / "build" / "layout" / gds.name)
+    for name in ["crav_core.gds", "crav_buffer.gds"]:
+        gds = ROOT / "build" / "layout" / name
+        if not gds.is_file():
+            raise HarmonicError(f"no {gds}: run make build/layout/{name} first")
+        shutil.copy2(gds, copy / "build" / "layout" / name)
     return copy
 
 

@@ -161,7 +161,10 @@ proc mos_row {row y w l islands devices {device sg13_lv_nmos}} {
     set index 0
     foreach fingers $islands width $widths {
         set nf [llength $fingers]
-        box values [um $x] [um $y] [um $x] [um $y]
+        # The pMOS cell includes its n-well, 0.31 um wider than the diffusion,
+        # and lands that much to the right unless moved back.
+        set xb [expr {[string match *pmos $device] ? $x - 0.31 : $x}]
+        box values [um $xb] [um $y] [um $xb] [um $y]
         magic::gencell sg13g2::$device ${row}_$index w $w l $l nf $nf \
             guard 0 doports 0 viagate 0
         set cx [expr {$x + $width / 2.0}]

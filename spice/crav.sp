@@ -7,6 +7,7 @@ Xcore D_P D_N S_P S_N T_P T_N VTUNE IREF IBUF VDD VSS crav_core
 
 * LO buffer
 Xbuffer D_P D_N LO_P LO_N IBUF VDD VSS crav_buffer
+Xbuffer_load LO_P LO_N VDD crav_buffer_load
 
 * test path
 Xdivider LO_P LO_N DIV_P DIV_N NBIAS_C2C ITEST TEST_EN VCC VSS crav_divider

@@ -1,6 +1,5 @@
-* crav_buffer: common-source LO buffer with its bias leg and load coil
+* crav_buffer: common-source LO buffer with its bias leg, as drawn by layout/crav_buffer.tcl
 .subckt crav_buffer IN_P IN_N LO_P LO_N IBUF VDD VSS
-.param w0={2*3.14159265*23e9} lb=500p cload_w=6.5u
 
 * bias leg
 * The core sinks IBUF from the pMOS diode, and the mirror copy, 1.25 times
@@ -25,20 +24,8 @@ Xrb_n BIAS G_N VSS rppd w=0.5u l=38u
 XM_p LO_P G_P VSS VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.4p ad=4.8p ps=36u pd=33u
 XM_n LO_N G_N VSS VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.4p ad=4.8p ps=36u pd=33u
 
-* load coil, centre tap at VDD, same Q model as the tank
-Lb_p LO_P RS_P {lb/2}
-Rs_p RS_P VDD {w0*lb/2/20}
-Rp_p LO_P VDD {60*w0*lb/2}
-Lb_n LO_N RS_N {lb/2}
-Rs_n RS_N VDD {w0*lb/2/20}
-Rp_n LO_N VDD {60*w0*lb/2}
-
 * load centring capacitor
 * 6.5 um evens the LO swing at the two ends of the band at ss and 105 C
-Xcload LO_P LO_N cap_cmim w={cload_w} l={cload_w}
+Xcload LO_P LO_N cap_cmim w=6.5u l=6.5u
 
-* estimated wire loads
-Cw_g_p G_P VSS 2f
-Cw_g_n G_N VSS 2f
-Cw_bias BIAS VSS 3f
 .ends crav_buffer
