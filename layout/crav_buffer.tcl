@@ -10,16 +10,16 @@ set bias_l 0.5
 set diode_w 2.0
 set diode_l 0.13
 set res_w 0.5
-set res_l 9.5
-set res_strips 4
+set res_l 12.665
+set res_strips 3
 set cin_side 4.4
-set cload_side 6.5
+set cload_side 6.1
 
 # floorplan
 set half_width 6.0
 set out_dir [expr {[info exists env(CRAV_LAYOUT_DIR)] ? $env(CRAV_LAYOUT_DIR) : "build/layout"}]
 
-set trunk_x [dict create VSS 5.75 L 4.6 G 4.0 BIAS 0.0 IBUF 1.5 VDD -1.5]
+set trunk_x [dict create VSS 5.75 L 4.6 G 3.2 BIAS 0.0 IBUF 1.5 VDD -1.5]
 set trunk_width 0.36
 
 source layout/crav_draw.tcl
@@ -36,9 +36,10 @@ proc well_strip {y} {
 }
 
 # A gate resistor drawn as strips in series, centred on x. The first strip
-# takes net a at its top and the last net b, and the strips between are
-# joined alternately at the bottom and the top, so both ends are at the top.
-# LVS merges the strips back into one device of the summed length.
+# takes net a at its top and the strips are joined alternately at the bottom
+# and the top, so the last one takes net b at its top for an even count and
+# at its bottom for an odd one. LVS merges the strips back into one device of
+# the summed length.
 proc series_res {name x y w l strips a b {reverse 0}} {
     set width [expr {$strips * ($w + 0.48) - 0.48}]
     set x1 [expr {$x - $width / 2.0}]
@@ -55,7 +56,11 @@ proc series_res {name x y w l strips a b {reverse 0}} {
     set bottom {}
     set h [expr {$w / 2.0 - 0.05}]
     add_span top [list $a [expr {$cy + $end}]] [expr {[lindex $centres 0] - $h}] [expr {[lindex $centres 0] + $h}]
-    add_span top [list $b [expr {$cy + $end}]] [expr {[lindex $centres end] - $h}] [expr {[lindex $centres end] + $h}]
+    if {$strips % 2} {
+        add_span bottom [list $b [expr {$cy - $end}]] [expr {[lindex $centres end] - $h}] [expr {[lindex $centres end] + $h}]
+    } else {
+        add_span top [list $b [expr {$cy + $end}]] [expr {[lindex $centres end] - $h}] [expr {[lindex $centres end] + $h}]
+    }
     for {set k 0} {$k < $strips - 1} {incr k} {
         set xa [lindex $centres $k]
         set xb [lindex $centres [expr {$k + 1}]]
@@ -119,11 +124,11 @@ set y [well_strip [expr {$y + 0.3}]]
 set well_top [expr {$y + 0.3}]
 paint_rect nwell -$half_width 0.0 $half_width $well_top
 
-# gate resistors, G_P on the left and G_N on the right, BIAS ends in the middle
+# gate resistors, G_P on the left and G_N on the right, BIAS ends at the bottom
 set y [tap_strip [expr {$well_top + 0.6}]]
 set res_bottom [expr {$y + 0.5}]
 set res_width [expr {$res_strips * ($res_w + 0.48) - 0.48}]
-set res_x [expr {$res_width / 2.0 + 0.5}]
+set res_x [expr {[dict get $trunk_x G] - $res_width / 2.0 + $res_w / 2.0}]
 series_res rbp [expr {-$res_x}] $res_bottom $res_w $res_l $res_strips G_P BIAS
 set y [series_res rbn $res_x $res_bottom $res_w $res_l $res_strips G_N BIAS 1]
 set res_top $y

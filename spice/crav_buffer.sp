@@ -26,6 +26,6 @@ XM_n LO_N G_N VSS VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.4p ad=4.8p ps=36u pd
 
 * load centring capacitor
 * 6.5 um evens the LO swing at the two ends of the band at ss and 105 C
-Xcload LO_P LO_N cap_cmim w=6.5u l=6.5u
+Xcload LO_P LO_N cap_cmim w=6.1u l=6.1u
 
 .ends crav_buffer

@@ -1,4 +1,4 @@
-"""Lead lengths that layout/crav_core.tcl prints for the tank model."""
+"""Lead lengths that the layout scripts print for the coil models, and the buffer's pins."""
 
 import os
 import re
@@ -9,16 +9,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "crav_core.tcl"
+BUFFER = ROOT / "layout" / "crav_buffer.tcl"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-LEAD = re.compile(r"^lead (\w): ([\d.]+) um \((\w)_P ([\d.]+) um, (\w)_N ([\d.]+) um\)$", re.M)
+LEAD = re.compile(r"^lead (\w+): ([\d.]+) um \((\w+)_P ([\d.]+) um, (\w+)_N ([\d.]+) um\)$", re.M)
 
 
-def draw(tmp_path, **changes):
-    text = SCRIPT.read_text()
+def run_script(tmp_path, source, **changes):
+    text = source.read_text()
     for name, value in changes.items():
         text, count = re.subn(rf"^set {name} .*$", f"set {name} {value}", text, flags=re.M)
         assert count == 1, name
-    script = tmp_path / "crav_core.tcl"
+    script = tmp_path / source.name
     script.write_text(text)
     out = tmp_path / "layout"
     result = subprocess.run(
@@ -31,11 +32,31 @@ def draw(tmp_path, **changes):
         assert p_name == n_name == pair
         leads[pair] = (float(positive), float(negative))
         assert float(longest) == max(leads[pair])
-    return leads, (out / "crav_core.gds").is_file()
+    return leads, out / source.with_suffix(".gds").name
 
 
-def script_size(name):
-    return float(re.search(rf"^set {name} ([\d.]+)$", SCRIPT.read_text(), re.M).group(1))
+def draw(tmp_path, **changes):
+    leads, gds = run_script(tmp_path, SCRIPT, **changes)
+    return leads, gds.is_file()
+
+
+def gds_strings(path):
+    """Every STRING record of a GDS file: the labels of the pins."""
+    data = path.read_bytes()
+    strings = []
+    at = 0
+    while at + 4 <= len(data):
+        length = int.from_bytes(data[at:at + 2], "big")
+        if length < 4:
+            break
+        if data[at + 2] == 0x19:
+            strings.append(data[at + 4:at + length].rstrip(b"\0").decode())
+        at += length
+    return strings
+
+
+def script_size(name, script=SCRIPT):
+    return float(re.search(rf"^set {name} ([\d.]+)$", script.read_text(), re.M).group(1))
 
 
 def test_leads_of_the_drawn_core(tmp_path):
@@ -66,3 +87,27 @@ def test_garbled_size_draws_nothing(tmp_path):
     leads, written = draw(tmp_path, c2_side="6.7um")
     assert not written
     assert "S" not in leads
+
+
+def test_buffer_pins_and_leads(tmp_path):
+    leads, gds = run_script(tmp_path, BUFFER)
+    assert gds.is_file()
+    labels = gds_strings(gds)
+    for pin in ["IN_P", "IN_N", "LO_P", "LO_N", "IBUF", "VDD", "VSS"]:
+        assert labels.count(pin) == 1, pin
+    # LO leaves to the sides, 6 um from the axis, from the centring capacitor's plates
+    half = script_size("cload_side", BUFFER) / 2
+    assert leads["LO"] == pytest.approx((6.0 - half + 0.2, 6.0 - half - 0.6), abs=0.01)
+    assert leads["IN"] == pytest.approx((1.1, 1.1), abs=0.01)
+
+
+def test_wider_buffer_lengthens_the_lo_leads(tmp_path):
+    leads, _ = run_script(tmp_path, BUFFER, half_width=6.5)
+    assert leads["LO"] == pytest.approx((3.45, 2.65), abs=0.01)
+    assert leads["IN"] == pytest.approx((1.1, 1.1), abs=0.01)
+
+
+def test_garbled_buffer_size_draws_nothing(tmp_path):
+    leads, gds = run_script(tmp_path, BUFFER, cin_side="4.4um")
+    assert not gds.is_file()
+    assert "LO" not in leads
