@@ -103,7 +103,8 @@ def test_buffer_pins_and_leads(tmp_path):
 
 def test_wider_buffer_lengthens_the_lo_leads(tmp_path):
     leads, _ = run_script(tmp_path, BUFFER, half_width=6.5)
-    assert leads["LO"] == pytest.approx((3.45, 2.65), abs=0.01)
+    half = script_size("cload_side", BUFFER) / 2
+    assert leads["LO"] == pytest.approx((6.5 - half + 0.2, 6.5 - half - 0.6), abs=0.01)
     assert leads["IN"] == pytest.approx((1.1, 1.1), abs=0.01)
 
 

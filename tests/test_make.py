@@ -8,19 +8,20 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS_RECIPE = "layout/crav_core.tcl"
+BUFFER_RECIPE = "layout/crav_buffer.tcl"
 RTL_RECIPE = "iverilog"
 
 NEEDS = {
-    "tune": [GDS_RECIPE],
-    "pn": [GDS_RECIPE],
-    "count": [GDS_RECIPE, RTL_RECIPE],
-    "pn-band": [GDS_RECIPE],
-    "crossings": [GDS_RECIPE, RTL_RECIPE],
-    "model-records": [GDS_RECIPE, RTL_RECIPE],
+    "tune": [GDS_RECIPE, BUFFER_RECIPE],
+    "pn": [GDS_RECIPE, BUFFER_RECIPE],
+    "count": [GDS_RECIPE, BUFFER_RECIPE, RTL_RECIPE],
+    "pn-band": [GDS_RECIPE, BUFFER_RECIPE],
+    "crossings": [GDS_RECIPE, BUFFER_RECIPE, RTL_RECIPE],
+    "model-records": [GDS_RECIPE, BUFFER_RECIPE, RTL_RECIPE],
     "core-pex": [GDS_RECIPE],
-    "test": [GDS_RECIPE, RTL_RECIPE],
-    "signoff": [GDS_RECIPE, RTL_RECIPE],
-    "datasheet": [GDS_RECIPE, RTL_RECIPE, "pn-band CORNER=tt", "pn-band CORNER=ss"],
+    "test": [GDS_RECIPE, BUFFER_RECIPE, RTL_RECIPE],
+    "signoff": [GDS_RECIPE, BUFFER_RECIPE, RTL_RECIPE],
+    "datasheet": [GDS_RECIPE, BUFFER_RECIPE, RTL_RECIPE, "pn-band CORNER=tt", "pn-band CORNER=ss"],
 }
 
 
