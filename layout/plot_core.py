@@ -1,4 +1,4 @@
-"""Writes doc/layout.png from build/layout/crav_core.gds (run with $PYTHON_EXE, which has klayout)."""
+"""Writes doc/layout.png from build/layout/crav_core.gds, or with "crav_buffer" doc/layout_buffer.png (run with $PYTHON_EXE, which has klayout)."""
 
 import os
 import sys
@@ -7,8 +7,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "crav_core.gds"
-PNG = ROOT / "doc" / "layout.png"
+PICTURES = {"crav_core": "layout.png", "crav_buffer": "layout_buffer.png"}
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # drawn layers only (GDS layer, datatype 0): Activ, GatPoly, Cont, pSD, Metal1 to TopMetal1, MIM, vias
@@ -16,10 +15,15 @@ SHOWN = {1, 5, 6, 14, 8, 10, 30, 50, 67, 126, 36, 19, 29, 49, 66, 125}
 
 
 def main():
-    if not GDS.is_file():
-        sys.exit(f"plot_core: {GDS} is missing; run make core-pex first")
+    cell = sys.argv[1] if len(sys.argv) > 1 else "crav_core"
+    if cell not in PICTURES:
+        sys.exit(f"plot_core: no picture for {cell}; one of {', '.join(PICTURES)}")
+    gds = ROOT / "build" / "layout" / f"{cell}.gds"
+    png = ROOT / "doc" / PICTURES[cell]
+    if not gds.is_file():
+        sys.exit(f"plot_core: {gds} is missing; run make {gds.relative_to(ROOT)} first")
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYERS))
     view.max_hier()
 
@@ -34,11 +38,11 @@ def main():
     view.zoom_box(box)
     height = 2400
     width = int(height * box.width() / box.height())
-    view.save_image(str(PNG), width, height)
-    size = PNG.stat().st_size
+    view.save_image(str(png), width, height)
+    size = png.stat().st_size
     if size > 200_000:
-        sys.exit(f"plot_core: {PNG} is {size} bytes, over 200 kB")
-    print(f"wrote {PNG.relative_to(ROOT)} ({width} x {height}, {size} bytes)")
+        sys.exit(f"plot_core: {png} is {size} bytes, over 200 kB")
+    print(f"wrote {png.relative_to(ROOT)} ({width} x {height}, {size} bytes)")
 
 
 if __name__ == "__main__":
