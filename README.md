@@ -118,7 +118,7 @@ Two commands set everything up and run it, from a clone of this repository:
 | Command | What it does |
 |---|---|
 | `make count CORNER=tt VTUNE=0.6` | the main job: the whole circuit on transistors in test mode, printing the counter's code beside the count expected from the frequency measured on the same waveform |
-| `make test` | the tests: pytest, then `signoff run` on signoff/crav_core.toml (the drawn core) and signoff/crav.toml (every bench) |
+| `make test` | the tests: pytest, then `signoff run` on signoff/crav_core.toml (the drawn core), signoff/crav_buffer.toml (the drawn LO buffer) and signoff/crav.toml (every bench) |
 
 Each installs the Python packages it needs (numpy, scipy, matplotlib, pytest)
 and builds the counter for Icarus and the core's GDS first, so either works as
@@ -158,8 +158,8 @@ target with a message and a non-zero exit.
 
 | Path | Contents |
 |---|---|
-| spice/ | one block a file: crav_tank, crav_core, crav_buffer, crav_latch, crav_divider, crav_c2c, and the top level crav |
-| layout/ | crav_core.tcl, the Magic script of the drawn core, and its GDS touch-up and plot scripts |
+| spice/ | one block a file: crav_tank, crav_core, crav_buffer, crav_buffer_load (the buffer's coil), crav_latch, crav_divider, crav_c2c, and the top level crav |
+| layout/ | crav_core.tcl and crav_buffer.tcl, the Magic scripts of the drawn core and LO buffer, their shared helpers in crav_draw.tcl, and the GDS touch-up and plot scripts |
 | crossings/ | the configuration of the corner crossings that `make crossings` runs |
 | rtl/ | crav_counter.sv, the window, counter and serial readout |
 | flow/ | the OpenROAD flow's configuration, SDC and timing script for the test logic |
