@@ -13,7 +13,7 @@ set res_w 0.5
 set res_l 12.665
 set res_strips 3
 set cin_side 4.4
-set cload_side 6.1
+set cload_side 6.2
 
 # floorplan
 set half_width 6.0

@@ -25,8 +25,9 @@ XM_p LO_P G_P VSS VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.4p ad=4.8p ps=36u pd
 XM_n LO_N G_N VSS VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.4p ad=4.8p ps=36u pd=33u
 
 * load centring capacitor
-* 6.1 um centres the load on the band with the drawn drain wiring, about
-* 14 fF a side to VSS. The schematic alone wanted 6.5 um.
-Xcload LO_P LO_N cap_cmim w=6.1u l=6.1u
+* 6.2 um evens the worst LO swing of the two ends of the band (ff_hot at
+* the bottom, ss_cold at the top) with the drawn drain wiring, about 14 fF a
+* side to VSS. The schematic alone wanted 6.5 um.
+Xcload LO_P LO_N cap_cmim w=6.2u l=6.2u
 
 .ends crav_buffer

@@ -1,11 +1,11 @@
 * crav_buffer_load: the LO buffer's centre-tapped load coil, with the Q model of the tank
 .subckt crav_buffer_load LO_P LO_N VDD
-+ lb=500p lead=3.15p
++ lb=500p lead=3.1p
 .param w0={2*3.14159265358979*23e9}
 
 * Leads of the drawn buffer from the LO pins to the pair's drains. Magic
 * extracts no inductance, so they are added here as a differential value
-* from the longer lead that layout/crav_buffer.tcl prints (LO_P 3.15 um), at
+* from the longer lead that layout/crav_buffer.tcl prints (LO_P 3.1 um), at
 * 1.0 pH per um as for the core's D and S pins, which also leave from
 * opposite sides about 12 um apart.
 Lead_p LO_P LP {lead/2}
