@@ -1,4 +1,4 @@
-"""Writes doc/layout.png from build/layout/crav_core.gds, with the klayout and matplotlib modules."""
+"""Writes doc/layout.png from build/layout/crav_core.gds, or with "crav_buffer" doc/layout_buffer.png, with the klayout and matplotlib modules."""
 
 import os
 import sys
@@ -9,8 +9,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "crav_core.gds"
-PNG = ROOT / "doc" / "layout.png"
+PICTURES = {"crav_core": "layout.png", "crav_buffer": "layout_buffer.png"}
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # drawn layers only (GDS layer, datatype 0): Activ, GatPoly, Cont, pSD, Metal1 to TopMetal1, MIM, vias
@@ -55,10 +54,10 @@ def spans(layout):
     return sorted(named, key=lambda item: item[1])
 
 
-def render(box):
+def render(gds, box):
     """The drawn layers inside box as an RGB array, at PIXELS_PER_UM."""
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYERS))
     view.max_hier()
     for layer in view.each_layer():
@@ -78,13 +77,18 @@ def render(box):
 
 
 def main():
-    if not GDS.is_file():
-        sys.exit(f"plot_core: {GDS} is missing; run make core-pex first")
+    cell = sys.argv[1] if len(sys.argv) > 1 else "crav_core"
+    if cell not in PICTURES:
+        sys.exit(f"plot_core: no picture for {cell}; one of {', '.join(PICTURES)}")
+    gds = ROOT / "build" / "layout" / f"{cell}.gds"
+    png = ROOT / "doc" / PICTURES[cell]
+    if not gds.is_file():
+        sys.exit(f"plot_core: {gds} is missing; run make {gds.relative_to(ROOT)} first")
     layout = db.Layout()
-    layout.read(str(GDS))
+    layout.read(str(gds))
     box = layout.top_cell().dbbox().enlarged(0.5, 0.5)
-    groups = spans(layout)
-    picture = render(box)
+    groups = spans(layout) if cell == "crav_core" else []
+    picture = render(gds, box)
 
     import matplotlib
     matplotlib.use("Agg")
@@ -93,7 +97,7 @@ def main():
 
     # drawn with the core's length across the page, VSS end on the left
     turned = np.rot90(picture, k=-1)
-    figure, axes = plt.subplots(figsize=(12, 2.9))
+    figure, axes = plt.subplots(figsize=(2 + box.height() / 9, 2.9))
     axes.imshow(turned, extent=(box.bottom, box.top, box.right, box.left))
     for name, low, high in groups:
         axes.annotate("", (low, box.left - 0.6), (high, box.left - 0.6),
@@ -106,18 +110,18 @@ def main():
     axes.set_xlim(box.bottom, box.top)
     axes.set_ylim(box.right + 2.8, box.left - 3.2)
     axes.set_axis_off()
-    axes.set_title(f"crav_core as drawn, {box.height() - 1:.2f} x {box.width() - 1:.2f} um", fontsize=9)
+    axes.set_title(f"{cell} as drawn, {box.height() - 1:.2f} x {box.width() - 1:.2f} um", fontsize=9)
     figure.tight_layout()
-    PNG.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(PNG, dpi=100)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png, dpi=100)
 
     # a palette keeps the hatched layers small
     from PIL import Image
-    Image.open(PNG).convert("RGB").quantize(colors=64).save(PNG, optimize=True)
-    size = PNG.stat().st_size
+    Image.open(png).convert("RGB").quantize(colors=64).save(png, optimize=True)
+    size = png.stat().st_size
     if size > 200_000:
-        sys.exit(f"plot_core: {PNG} is {size} bytes, over 200 kB")
-    print(f"wrote {PNG.relative_to(ROOT)} ({size} bytes)")
+        sys.exit(f"plot_core: {png} is {size} bytes, over 200 kB")
+    print(f"wrote {png.relative_to(ROOT)} ({size} bytes)")
 
 
 if __name__ == "__main__":
