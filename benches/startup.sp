@@ -16,7 +16,7 @@ Iiref 0 IREF PWL(0 0 {tramp} 1m)
 Iitest 0 ITEST PWL(0 0 {tramp} 100u)
 Rtest_en TEST_EN 0 1k
 
-Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK crav
+Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK AMP_OUT AMP_REF crav
 
 * mixer-input model
 Cmix_p LO_P MIX_P 1p
@@ -28,6 +28,12 @@ Cmix_in_n MIX_N 0 40f
 
 * counter clock pin
 Cpin_div DIV_CLK 0 5f
+
+* detector pins, a few fF and a DC voltmeter each
+Camp_out AMP_OUT 0 3f
+Ramp_out AMP_OUT 0 10meg
+Camp_ref AMP_REF 0 3f
+Ramp_ref AMP_REF 0 10meg
 
 .options method=gear reltol=1e-4
 

@@ -3,6 +3,7 @@ CRAV whole circuit in test mode counting its own frequency
 .include $ROOT/spice/crav_divider.sp
 .include $ROOT/benches/tank_noise.inc
 .include $ROOT/benches/counter.inc
+.include $ROOT/benches/detector_gain.inc
 
 * START rises 1 ns after the REF_CLK edge at t_edge, so the window opens on
 * the third edge after it and lasts 8 cycles (WSEL = 0).
@@ -22,7 +23,7 @@ Iitest 0 ITEST 100u
 Vtest_en test_en_source 0 {vdd}
 Rtest_en test_en_source TEST_EN 1k
 
-Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK crav
+Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK AMP_OUT AMP_REF crav
 
 * mixer-input model
 Cmix_p LO_P MIX_P 1p
@@ -46,13 +47,19 @@ Rwsel0 WSEL0 0 1k
 Rsclk SCLK 0 1k
 Csdo SDO 0 2f
 
+* detector pins, a few fF and a DC voltmeter each
+Camp_out AMP_OUT 0 3f
+Ramp_out AMP_OUT 0 10meg
+Camp_ref AMP_REF 0 3f
+Ramp_ref AMP_REF 0 10meg
+
 .options method=gear reltol=5e-5
 
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 + v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
-+ v(count14) v(count15)
++ v(count14) v(count15) v(amp_out) v(amp_ref)
 * The run pauses every 2 ns of simulated time to print its progress. A stop
 * condition stays true once met, so each pause clears it and sets the next.
 stop when v(done) > 0.5
@@ -117,5 +124,15 @@ echo "f_ghz = $&f_ghz"
 echo "expected = $&expected"
 echo "count_error = $&count_error"
 echo "done_ns = $&done_ns"
+
+* detector against the LO over the window, the LO taken as its max - min
+let amp = v(amp_out) - v(amp_ref)
+meas tran amp_mean avg amp from=$&t_open to=$&t_close
+meas tran lo_vppd_top pp lo from=$&t_open to=$&t_close
+let amp_vppd = gain * amp_mean
+let detector_error_pct = 100 * abs(amp_vppd - lo_vppd_top) / lo_vppd_top
+echo "amp_vppd = $&amp_vppd"
+echo "lo_vppd_top = $&lo_vppd_top"
+echo "detector_error_pct = $&detector_error_pct"
 .endc
 .end

@@ -18,7 +18,7 @@ Rtune VT VTUNE 50
 Vtest_en TEN 0 0
 Rtest_en TEN TEST_EN 1k
 
-Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK crav
+Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK AMP_OUT AMP_REF crav
 
 * mixer-input model on each LO side
 Cmix_p LO_P MIX_P 1p
@@ -30,6 +30,12 @@ Cpar_n MIX_N 0 40f
 
 * counter clock pin
 Cclk DIV_CLK 0 5f
+
+* detector pins, a few fF and a DC voltmeter each
+Camp_out AMP_OUT 0 3f
+Ramp_out AMP_OUT 0 10meg
+Camp_ref AMP_REF 0 3f
+Ramp_ref AMP_REF 0 10meg
 
 .options method=gear reltol=1e-4
 .save v(xdut.d_p) v(xdut.d_n) v(xdut.s_p) v(xdut.s_n) v(xdut.xcore.tail) v(vtune) v(mix_p) v(mix_n)

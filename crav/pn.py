@@ -160,8 +160,12 @@ Rtune VTUNE_SOURCE VTUNE {self.vtune_resistance}
 Iref VDD IREF {iref}
 Itest VCC ITEST 0
 Vtest_en TEST_EN 0 0
-Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK crav
+Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK AMP_OUT AMP_REF crav
 Cclock DIV_CLK 0 5f
+Camp_out AMP_OUT 0 3f
+Ramp_out AMP_OUT 0 10meg
+Camp_ref AMP_REF 0 3f
+Ramp_ref AMP_REF 0 10meg
 Cmixer_p LO_P MIXER_P 1p
 Rmixer_p MIXER_P 0 1k
 Cmixer_in_p MIXER_P 0 40f

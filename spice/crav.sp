@@ -1,5 +1,5 @@
 * crav: top level, blocks and bias wiring only
-.subckt crav VDD DVDD VCC VSS VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK
+.subckt crav VDD DVDD VCC VSS VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK AMP_OUT AMP_REF
 
 * oscillator
 Xtank D_P D_N S_P S_N T_P T_N VDD crav_tank
@@ -11,6 +11,7 @@ Xbuffer D_P D_N LO_P LO_N IBUF VDD VSS crav_buffer
 * test path
 Xdivider LO_P LO_N DIV_P DIV_N NBIAS_C2C ITEST TEST_EN VCC VSS crav_divider
 Xc2c DIV_P DIV_N DIV_CLK NBIAS_C2C DVDD VSS crav_c2c
+Xdetector LO_P LO_N AMP_OUT AMP_REF TEST_EN VDD DVDD VSS crav_detector
 
 * estimated wire loads
 Cw_ibuf IBUF VSS 10f

@@ -1,0 +1,3 @@
+* Detector gain G as stated in doc/datasheet.rst: LO Vppd = G x (AMP_OUT - AMP_REF)
+.param detector_gain=5.1
+.csparam gain={detector_gain}

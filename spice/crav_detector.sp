@@ -1,0 +1,35 @@
+* crav_detector: LO amplitude detector with a replica, on DVDD while TEST_EN is high
+.subckt crav_detector LO_P LO_N AMP_OUT AMP_REF TEST_EN VDD DVDD VSS
+
+* enable
+XMinv_p EN_B TEST_EN DVDD DVDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMinv_n EN_B TEST_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bias, about 5 uA at tt
+XMbias_on BIAS_TOP EN_B DVDD DVDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrbias BIAS_TOP NB VSS rhigh w=0.5u l=60u
+XMbias NB NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbias_off NB EN_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* peak followers
+* HBTs because a follower's output must move one for one with its input. A
+* thick-oxide nMOS follower gave 0.7 of it through the body effect, and that
+* share moved with the corner. The collectors stay on DVDD with TEST_EN low,
+* so an idle follower holds its emitter up and draws nothing once charged.
+XQf_p DVDD LO_P AMP_OUT VSS npn13G2 Nx=1
+XQf_n DVDD LO_N AMP_OUT VSS npn13G2 Nx=1
+XMsink1 AMP_OUT NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsink2 AMP_OUT NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xhold AMP_OUT VSS cap_cmim w=5u l=5u $ 40 fF, ripple under 10 mV at ff_hot
+
+* replica
+* Its sink is 1.5 times the detector's, which lowers AMP_REF by Vt ln 1.5
+* (10 mV at tt). That makes up part of the followers' shortfall from the peak,
+* which grows with temperature as Vt does, and it is what a dead LO reads.
+XQr_p DVDD VDD AMP_REF VSS npn13G2 Nx=1
+XQr_n DVDD VDD AMP_REF VSS npn13G2 Nx=1
+XMrsink1 AMP_REF NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrsink2 AMP_REF NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrsink3 AMP_REF NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrhold AMP_REF VSS cap_cmim w=5u l=5u
+.ends crav_detector
