@@ -206,6 +206,54 @@ test logic routes with no violation through the stock OpenROAD flow, with
 setup slack 0.299 ns and hold slack 0.067 ns at the slow and fast
 stdcell corners with a 5% derate (flow bench).
 
+Amplitude detector
+------------------
+
+crav_detector lets a tester read the LO swing at LO_P and LO_N with a DC
+voltmeter. Two npn13G2 emitter followers, one on each LO side, share a hold
+capacitor and a small sink, so AMP_OUT sits a base-emitter drop under the
+LO's peaks. A replica of the same two followers has its bases on VDD, which
+is the LO's DC level through the load coil, so AMP_REF carries the same drop
+without the signal and without loading the LO. The LO swing is then
+
+    LO Vppd = G x (AMP_OUT - AMP_REF), with G = 4.44.
+
+G is the one figure the decks use (benches/detector_gain.inc), and it was
+fitted on the top bench's LO at the three corners and both VTUNE ends. The
+followers are bipolar because their output then follows the base one for
+one, while a thick-oxide nMOS follower gave about 0.7 of its input through
+the body effect, and that share moved with the corner. The replica's sink is
+1.5 times the detector's, which lowers AMP_REF by Vt ln 1.5 and makes up
+part of the followers' shortfall from the true peak, a shortfall that grows
+with temperature as Vt does. A dead LO therefore reads slightly positive.
+
+==========  ===  ============================================
+Pin         Dir  Function
+==========  ===  ============================================
+AMP_OUT     out  detector output, DC
+AMP_REF     out  replica without signal, DC
+==========  ===  ============================================
+
+The detector is powered from DVDD and enabled by TEST_EN with the rest of
+the test path. Simulated alone on an ideal LO, it draws about 24 uA at tt,
+12 uA at ss_cold and 42 uA at ff_hot, under 0.06 mW, and the power bench
+counts it in test_path_mw. With TEST_EN low the bias and sinks are off, the
+followers' emitters rise to the LO's peaks and stop, and nothing more is
+drawn. Each LO side sees about 4.4 fF (tt) to 5.0 fF (ss_cold) of follower
+capacitance, on or off (same runs). In the top bench, where TEST_EN is high
+from the start and the LO grows from about 3 ns, AMP_OUT - AMP_REF is the
+same from 15 to 20 ns as from 25 to 30 ns, so it has settled before the
+counting window opens.
+
+The detector_accuracy row compares G x (AMP_OUT - AMP_REF), averaged over
+the top bench's counting window, with the LO's max - min differential
+swing at LO_P and LO_N over the same window. With IREF off the detector
+reads 0.036 to 0.061 Vppd (detector_dead row, at most 0.1 Vppd).
+
+The Verilog-A model has no AMP_OUT or AMP_REF pins. A model user can take
+the reading as the model's LO Vppd divided by G, and the model's ports were
+left unchanged so that its benches and records keep their netlists.
+
 Code against frequency
 ----------------------
 

@@ -5,7 +5,7 @@
 XMinv_p EN_B TEST_EN DVDD DVDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMinv_n EN_B TEST_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* bias, about 5 uA at tt
+* bias, about 4 uA a unit at tt
 XMbias_on BIAS_TOP EN_B DVDD DVDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xrbias BIAS_TOP NB VSS rhigh w=0.5u l=60u
 XMbias NB NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -20,7 +20,7 @@ XQf_p DVDD LO_P AMP_OUT VSS npn13G2 Nx=1
 XQf_n DVDD LO_N AMP_OUT VSS npn13G2 Nx=1
 XMsink1 AMP_OUT NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsink2 AMP_OUT NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xhold AMP_OUT VSS cap_cmim w=5u l=5u $ 40 fF, ripple under 10 mV at ff_hot
+Xhold AMP_OUT VSS cap_cmim w=5u l=5u $ about 37 fF, ripple under 10 mV at ff_hot
 
 * replica
 * Its sink is 1.5 times the detector's, which lowers AMP_REF by Vt ln 1.5
