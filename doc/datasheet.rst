@@ -216,7 +216,7 @@ LO's peaks. A replica of the same two followers has its bases on VDD, which
 is the LO's DC level through the load coil, so AMP_REF carries the same drop
 without the signal and without loading the LO. The LO swing is then
 
-    LO Vppd = G x (AMP_OUT - AMP_REF), with G = 4.44.
+    LO Vppd = G x (AMP_OUT - AMP_REF), with G = 4.38.
 
 G is the one figure the decks use (benches/detector_gain.inc), and it was
 fitted on the top bench's LO at the three corners and both VTUNE ends. The
@@ -248,7 +248,10 @@ counting window opens.
 The detector_accuracy row compares G x (AMP_OUT - AMP_REF), averaged over
 the top bench's counting window, with the LO's max - min differential
 swing at LO_P and LO_N over the same window. With IREF off the detector
-reads 0.036 to 0.061 Vppd (detector_dead row, at most 0.1 Vppd).
+reads 0.036 to 0.060 Vppd (detector_dead row, at most 0.1 Vppd). In top
+bench runs cut at 30 ns and read from 20 to 30 ns, the error was at most
+7.1% (ss_cold and ff_hot at VTUNE 0.1 V) and 3.2% to 4.3% at tt, against
+10%.
 
 The Verilog-A model has no AMP_OUT or AMP_REF pins. A model user can take
 the reading as the model's LO Vppd divided by G, and the model's ports were
