@@ -234,10 +234,12 @@ AMP_OUT     out  detector output, DC
 AMP_REF     out  replica without signal, DC
 ==========  ===  ============================================
 
-The detector is powered from DVDD and enabled by TEST_EN with the rest of
-the test path. Simulated alone on an ideal LO, it draws about 24 uA at tt,
-12 uA at ss_cold and 42 uA at ff_hot, under 0.06 mW, and the power bench
-counts it in test_path_mw. With TEST_EN low the bias and sinks are off, the
+The detector is enabled by TEST_EN with the rest of the test path. Its bias
+comes from DVDD and its followers' collectors sit on VCC, so that the LO's
+peaks, about 0.3 V above DVDD, never forward-bias a collector. Simulated
+alone on an ideal LO, it draws about 24 uA at tt, 12 uA at ss_cold and 42 uA
+at ff_hot (runs with the collectors on DVDD; the sinks set the current), at
+most about 0.12 mW from VCC, and the power bench counts it in test_path_mw. With TEST_EN low the bias and sinks are off, the
 followers' emitters rise to the LO's peaks and stop, and nothing more is
 drawn. Each LO side sees about 4.4 fF (tt) to 5.0 fF (ss_cold) of follower
 capacitance, on or off (same runs). In the top bench, where TEST_EN is high

@@ -12,7 +12,7 @@ Xbuffer_load LO_P LO_N VDD crav_buffer_load
 * test path
 Xdivider LO_P LO_N DIV_P DIV_N NBIAS_C2C ITEST TEST_EN VCC VSS crav_divider
 Xc2c DIV_P DIV_N DIV_CLK NBIAS_C2C DVDD VSS crav_c2c
-Xdetector LO_P LO_N AMP_OUT AMP_REF TEST_EN VDD DVDD VSS crav_detector
+Xdetector LO_P LO_N AMP_OUT AMP_REF TEST_EN VDD DVDD VCC VSS crav_detector
 
 * estimated wire loads
 Cw_ibuf IBUF VSS 10f

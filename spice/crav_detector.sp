@@ -1,5 +1,5 @@
 * crav_detector: LO amplitude detector with a replica, on DVDD while TEST_EN is high
-.subckt crav_detector LO_P LO_N AMP_OUT AMP_REF TEST_EN VDD DVDD VSS
+.subckt crav_detector LO_P LO_N AMP_OUT AMP_REF TEST_EN VDD DVDD VCC VSS
 
 * enable
 XMinv_p EN_B TEST_EN DVDD DVDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -14,10 +14,12 @@ XMbias_off NB EN_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * peak followers
 * HBTs because a follower's output must move one for one with its input. A
 * thick-oxide nMOS follower gave 0.7 of it through the body effect, and that
-* share moved with the corner. The collectors stay on DVDD with TEST_EN low,
-* so an idle follower holds its emitter up and draws nothing once charged.
-XQf_p DVDD LO_P AMP_OUT VSS npn13G2 Nx=1
-XQf_n DVDD LO_N AMP_OUT VSS npn13G2 Nx=1
+* share moved with the corner. The collectors sit on VCC, because the LO
+* peaks about 0.3 V above DVDD and would forward-bias a collector there. With
+* TEST_EN low an idle follower holds its emitter up and draws nothing once
+* charged.
+XQf_p VCC LO_P AMP_OUT VSS npn13G2 Nx=1
+XQf_n VCC LO_N AMP_OUT VSS npn13G2 Nx=1
 XMsink1 AMP_OUT NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsink2 AMP_OUT NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xhold AMP_OUT VSS cap_cmim w=5u l=5u $ about 37 fF, ripple under 10 mV at ff_hot
@@ -26,8 +28,8 @@ Xhold AMP_OUT VSS cap_cmim w=5u l=5u $ about 37 fF, ripple under 10 mV at ff_hot
 * Its sink is 1.5 times the detector's, which lowers AMP_REF by Vt ln 1.5
 * (10 mV at tt). That makes up part of the followers' shortfall from the peak,
 * which grows with temperature as Vt does, and it is what a dead LO reads.
-XQr_p DVDD VDD AMP_REF VSS npn13G2 Nx=1
-XQr_n DVDD VDD AMP_REF VSS npn13G2 Nx=1
+XQr_p VCC VDD AMP_REF VSS npn13G2 Nx=1
+XQr_n VCC VDD AMP_REF VSS npn13G2 Nx=1
 XMrsink1 AMP_REF NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrsink2 AMP_REF NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrsink3 AMP_REF NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
