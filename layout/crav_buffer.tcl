@@ -12,8 +12,9 @@ set diode_l 0.13
 set res_w 0.5
 set res_l 12.665
 set res_strips 3
-set cin_side 4.4
-set cload_side 6.2
+set cin_w 4.4
+set cin_l 6.0
+set cload_side 6.0
 
 # floorplan
 set half_width 6.0
@@ -77,17 +78,18 @@ proc series_res {name x y w l strips a b {reverse 0}} {
 # A coupling cap_cmim centred on x. Its top plate (first terminal) leaves on
 # TopMetal1 to the block's top edge, where its pin is labelled. The bottom
 # plate takes a Metal5 tab down to the trunk of its net.
-proc coupling_cap {name side x yc pos neg top_edge} {
-    set plate [expr {$side / 2.0 + 0.6}]
-    set top [expr {$side / 2.0 - 0.2}]
-    box values [um [expr {$x - $plate}]] [um [expr {$yc - $plate}]] [um [expr {$x - $plate}]] [um [expr {$yc - $plate}]]
-    magic::gencell sg13g2::cap_cmim $name w $side l $side doports 0
+proc coupling_cap {name w l x yc pos neg top_edge} {
+    set plate_x [expr {$w / 2.0 + 0.6}]
+    set plate_y [expr {$l / 2.0 + 0.6}]
+    set top [expr {$l / 2.0 - 0.2}]
+    box values [um [expr {$x - $plate_x}]] [um [expr {$yc - $plate_y}]] [um [expr {$x - $plate_x}]] [um [expr {$yc - $plate_y}]]
+    magic::gencell sg13g2::cap_cmim $name w $w l $l doports 0
 
     paint_rect metal6 [expr {$x - 1.0}] [expr {$yc + $top - 1.0}] [expr {$x + 1.0}] $top_edge
     pin $pos metal6 [expr {$x - 1.0}] [expr {$top_edge - 0.3}] [expr {$x + 1.0}] $top_edge
 
     set tx [trunk_of $neg $x]
-    set tab [expr {$yc - $plate}]
+    set tab [expr {$yc - $plate_y}]
     paint_rect metal5 [expr {$tx - 0.3}] [expr {$tab - 0.6}] [expr {$tx + 0.3}] [expr {$tab + 0.1}]
     via_at via4 $tx [expr {$tab - 0.35}]
     return [list [expr {$top_edge - $yc - $top}] $tab]
@@ -161,12 +163,12 @@ set lo_leads [side_cap cload $cload_side $cload_y LO_P LO_N]
 set y [expr {$cload_y + $cload_side / 2.0 + 0.6}]
 
 # input coupling, IN pins on the top edge
-set cin_plate [expr {$cin_side / 2.0 + 0.6}]
+set cin_plate [expr {$cin_l / 2.0 + 0.6}]
 set cin_y [expr {$y + 1.0 + $cin_plate}]
 set top_edge [expr {$cin_y + $cin_plate + 0.3}]
-set cin_x [expr {$half_width - 0.1 - $cin_plate}]
-set in_leads [coupling_cap cinp $cin_side [expr {-$cin_x}] $cin_y IN_P G_P $top_edge]
-coupling_cap cinn $cin_side $cin_x $cin_y IN_N G_N $top_edge
+set cin_x [expr {$half_width - 0.1 - $cin_w / 2.0 - 0.6}]
+set in_leads [coupling_cap cinp $cin_w $cin_l [expr {-$cin_x}] $cin_y IN_P G_P $top_edge]
+coupling_cap cinn $cin_w $cin_l $cin_x $cin_y IN_N G_N $top_edge
 set gate_reach [lindex $in_leads 1]
 
 # trunks, reaching the gate bars just outside the rows

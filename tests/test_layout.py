@@ -109,6 +109,6 @@ def test_wider_buffer_lengthens_the_lo_leads(tmp_path):
 
 
 def test_garbled_buffer_size_draws_nothing(tmp_path):
-    leads, gds = run_script(tmp_path, BUFFER, cin_side="4.4um")
+    leads, gds = run_script(tmp_path, BUFFER, cin_w="4.4um")
     assert not gds.is_file()
     assert "LO" not in leads
