@@ -826,11 +826,65 @@ Cload 6.7 um, 14 x IBUF a side (before)    0.664           0.558
 Cload 5.6 um                               0.444           1.091
 Cload 4.8 um                               0.319           0.979
 Cload 6.5 um                               0.653           0.633
-Cload 6.5 um, 17.5 x IBUF a side (now)     0.693           0.685
+Cload 6.5 um, 17.5 x IBUF a side          0.693           0.685
 =========================================  ==============  ==============
 
-The buffer now has Cload 6.5 um and its mirror copy at 1.25 times IBUF.
-At the three corners the vco bench (no mismatch samples) gave 0.837 and
+The schematic buffer took Cload 6.5 um and its mirror copy at 1.25 times
+IBUF. At the three corners the vco bench (no mismatch samples) gave 0.837 and
 0.944 Vppd at tt, 0.886 and 0.859 at ss_cold, and 0.697 and 0.984 at
 ff_hot (VTUNE 0.1 and 1.1 V), and the power bench 11.02 mW for core and
 buffer at tt against 10.02 before and 14 allowed.
+
+LO buffer: swing lost to the drawn wiring
+-----------------------------------------
+
+With the buffer drawn by layout/crav_buffer.tcl and its extraction simulated
+in every bench (commit 88eed6a), lo_vppd fell to 0.740 and 0.690 Vppd at tt,
+0.756 and 0.653 at ss_cold, and 0.640 and 0.706 at ff_hot (VTUNE 0.1 and
+1.1 V, vco bench). At ss, 105 C, VDD 1.08 V and VTUNE 1.1 V it gave 0.516
+against the 0.685 of the schematic buffer.
+
+Cause. The extraction puts about 15 fF of wiring on each gate (7 fF to VSS,
+4 fF to the other gate and 1.6 fF to its own drain) and 18 fF on each drain
+(14 fF to VSS). The gate wiring sits behind the 30 fF coupling capacitor, so
+the gates saw a smaller share of the core's drain swing. The drain wiring
+had already been absorbed by the 6.2 um centring capacitor.
+
+Fix. The coupling capacitors are drawn 4.4 um wide and 6.0 um tall (about
+40 fF), which is as wide as the 12 um block allows. The centring capacitor
+went from 6.2 um to 6.0 um, to even ff_hot at the bottom of the band against
+ss, 105 C at the top. The buffer's current is unchanged, so power and the
+buffer_drain bounds stay as they were. The block grew to 641.1 um2 against
+the 650 allowed.
+
+The two worst points of the band decide the choice (vco bench, ``signoff sim``
+with ``--samples 0``, extracted core and buffer):
+
+=========================================  ===================  ======================
+Buffer                                     ff_hot, VTUNE 0.1 V  ss, 105 C, VTUNE 1.1 V
+=========================================  ===================  ======================
+Cin 4.4 um square, Cload 6.2 um (before)   0.640                0.516
+Cin 4.4 x 6.0 um, 21 x IBUF, Cload 6.2 um  0.858                0.660
+Cin 4.4 x 6.0 um, 21 x IBUF, Cload 6.0 um  0.812                0.740
+Cin 4.4 x 6.0 um, Cload 6.0 um (now)       0.767                0.695
+=========================================  ===================  ======================
+
+The copy at 1.5 times IBUF (21 times IBUF a side) adds about 0.05 Vppd
+more. Scaled from today's figures it would cost some 1 mW and put ff_hot near
+3.1 mA a side, above the buffer_drain bound. It was left out, since the
+capacitors alone meet every corner.
+
+With the fix the vco bench gave:
+
+==================  ===============  ===============
+Corner              VTUNE 0.1 V      VTUNE 1.1 V
+==================  ===============  ===============
+tt                  0.901            0.937
+ss_cold             0.941            0.871
+ff_hot              0.767            0.970
+ss, 105 C, 1.08 V   0.733            0.695
+==================  ===============  ===============
+
+peak_oxide at ff_hot and VTUNE 0.1 V went from 1.597 to 1.607 V. The
+buffer_bias bench of signoff/crav_buffer.toml gave 2.38, 2.12 and 2.60 mA a
+side at tt, ss_cold and ff_hot, and that configuration passes.
