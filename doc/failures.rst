@@ -887,4 +887,9 @@ ss, 105 C, 1.08 V   0.733            0.695
 
 peak_oxide at ff_hot and VTUNE 0.1 V went from 1.597 to 1.607 V. The
 buffer_bias bench of signoff/crav_buffer.toml gave 2.38, 2.12 and 2.60 mA a
-side at tt, ss_cold and ff_hot, and that configuration passes.
+side at tt, ss_cold and ff_hot, and that configuration passes. The power
+bench gave 11.05 mW for core and buffer at tt. The larger coupling loads the
+core's drains a little, and the tune bench gave 21.61 to 24.30 GHz at ff_hot
+and 21.18 to 24.48 GHz at ss_cold. The coupling slip fault (coupling
+capacitors 2.0 um tall) gives 0.368 and 0.422 Vppd at tt, so lo_swing still
+catches it.
