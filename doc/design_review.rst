@@ -264,15 +264,18 @@ resonance, the amplitude detector and CI time).
      - A detector read from a settled 100 ns run with the divider switching
        costs 15 to 22 CPU-minutes a run, and its fault would repeat them.
      - high
-     - The detector is to settle before the counting window opens and be
-       read in the existing top runs, with its fault on a short dead-LO
-       bench. The detector is not built yet.
-     - later_amplitude_detector in signoff/pending
+     - The detector settles before the counting window opens (its reading
+       from 15 to 20 ns equals that from 25 to 30 ns) and is read in the
+       seven existing top runs. Its planted fault is aimed at the dead-LO
+       bench, a 20 ns run without oscillation of about one minute.
+     - detector_accuracy (top bench, every corner, both VTUNE ends);
+       detector_dead and the detector_replica_sink fault (detector bench)
    * - U5
      - The test logic takes 2.05 mW, which power_test does not count, so the
        test path has about 1.1 mW left under 40 mW.
      - medium
-     - No keep-alive current is added. The datasheet gives the whole test
-       path's power with the logic (36.8 + 2.05 mW). A DVDD detector must
-       be counted in test_path_mw when it is built.
+     - No keep-alive current is added. The detector draws from DVDD and
+       VCC, and the power bench counts both supplies in test_path_mw while
+       the test path is on. The datasheet gives the whole test path's power
+       with the logic.
      - power_test; the datasheet's power section
