@@ -1,4 +1,4 @@
-CRAV divider and converter at 26 GHz, small and largest LO, TEST_EN low-high-low
+CRAV divider and converter at 26 GHz, small and largest LO and no LO
 .include $ROOT/spice/crav_divider.sp
 
 .param fin=26g kick=10u
@@ -14,12 +14,18 @@ Vdvdd_low DVDD_LOW 0 {vdd}
 Vdvdd_high DVDD_HIGH 0 {vdd}
 Vfin FIN 0 {fin}
 
-* TEST_EN high from 0.5 to 22.5 ns, 50 ps edges
-Vtest_en TEST_EN 0 pwl(0 0 0.5n 0 0.55n {vdd} 22.5n {vdd} 22.55n 0)
+* TEST_EN high from 0.5 ns, 50 ps edge
+Vtest_en TEST_EN 0 pwl(0 0 0.5n 0 0.55n {vdd})
 
-* reference currents into ITEST
-Itest_low 0 ITEST_LOW 100u
-Itest_high 0 ITEST_HIGH 100u
+* ITEST from a pMOS mirror on VCC, as a tester's source with 0.2 V compliance
+* The reference takes an ideal 100 uA. The outputs leave saturation when ITEST
+* comes within about 0.2 V of VCC, and the divider then runs short of current.
+Isource SOURCE_G 0 100u
+Xsource SOURCE_G SOURCE_G VCC_SOURCE VCC_SOURCE sg13_hv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=60u pd=60u
+Vvcc_source VCC_SOURCE 0 {vcc}
+Xsource_low ITEST_LOW SOURCE_G VCC_SOURCE VCC_SOURCE sg13_hv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=60u pd=60u
+Xsource_high ITEST_HIGH SOURCE_G VCC_SOURCE VCC_SOURCE sg13_hv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=60u pd=60u
+Xsource_none ITEST_NONE SOURCE_G VCC_SOURCE VCC_SOURCE sg13_hv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=60u pd=60u
 
 * LO stand-in, 50 Ohm a side at the buffer's 1.2 V drain level
 Vlo_low_p LO_LOW_PS 0 dc 1.2 sin(1.2 0.075 {fin} 0 0 0)
@@ -30,6 +36,11 @@ Vlo_high_p LO_HIGH_PS 0 dc 1.2 sin(1.2 0.5 {fin} 0 0 0)
 Vlo_high_n LO_HIGH_NS 0 dc 1.2 sin(1.2 0.5 {fin} 0 0 180)
 Rlo_high_p LO_HIGH_PS LO_HIGH_P 50
 Rlo_high_n LO_HIGH_NS LO_HIGH_N 50
+
+* no LO, inputs held at the buffer's drain level
+Vlo_none LO_NONE_S 0 1.2
+Rlo_none_p LO_NONE_S LO_NONE_P 50
+Rlo_none_n LO_NONE_S LO_NONE_N 50
 
 * 0.3 Vppd drive
 Xlow_div LO_LOW_P LO_LOW_N LOW_DIV_P LOW_DIV_N LOW_NBIAS ITEST_LOW TEST_EN VCC_LOW 0 crav_divider
@@ -49,10 +60,21 @@ Cw_high_clk HIGH_CLK 0 10f
 * counter clock pin, the kit's clock buffer
 Xhigh_pin HIGH_PIN HIGH_CLK DVDD_HIGH 0 sg13g2_buf_1
 
+* no LO, which must give no divided edge
+Vvcc_none VCC_NONE 0 {vcc}
+Vdvdd_none DVDD_NONE 0 {vdd}
+Xnone_div LO_NONE_P LO_NONE_N NONE_DIV_P NONE_DIV_N NONE_NBIAS ITEST_NONE TEST_EN VCC_NONE 0 crav_divider
+Xnone_c2c NONE_DIV_P NONE_DIV_N NONE_CLK NONE_NBIAS DVDD_NONE 0 crav_c2c
+Cw_none_p NONE_DIV_P 0 10f
+Cw_none_n NONE_DIV_N 0 10f
+Cw_none_clk NONE_CLK 0 10f
+Xnone_pin NONE_PIN NONE_CLK DVDD_NONE 0 sg13g2_buf_1
+
 * latch start
 * Each latch output pair gets 10 uA towards Q_P high from TEST_EN's rise until
 * the latches have resolved (3.4 ns at ss_cold). Without it every latch
-* starts balanced and takes its side from the solver's residue.
+* starts balanced and takes its side from the solver's residue. The kicks end
+* at 6.05 ns, and vce_max_v is read from 6.5 ns on.
 Ikick_low_m1 xlow_div.m1_n xlow_div.m1_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
 Ikick_low_s1 xlow_div.s1_n xlow_div.s1_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
 Ikick_low_m2 xlow_div.m2_n xlow_div.m2_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
@@ -82,6 +104,7 @@ Ikick_high_s6 HIGH_DIV_N HIGH_DIV_P pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 
 set num_threads=1
 save v(fin) v(test_en) v(vcc_low) v(vcc_high) v(dvdd_low) i(vvcc_low) i(vvcc_high) i(vdvdd_low) i(vdvdd_high)
 save v(low_clk) v(high_clk) v(low_div_p) v(low_div_n) v(high_div_p) v(high_div_n)
+save v(none_clk) v(xnone_div.cka_p) v(xnone_div.cka_n) v(itest_low) v(itest_high) v(itest_none)
 foreach drive low high
   save v(x{$drive}_div.cka_p) v(x{$drive}_div.cka_n) v(x{$drive}_div.tail_in)
   foreach k 1 2 3 4 5 6
@@ -94,21 +117,23 @@ foreach drive low high
     save v(x{$drive}_div.s{$k}_p) v(x{$drive}_div.s{$k}_n)
   end
 end
-tran 1p 25.5n 0 2p
+tran 1p 38n 0 2p
 
-* largest Vce of any npn13G2 over both drives and the whole run
+* largest Vce of any npn13G2 over both drives, after the kicks
 * Within a latch the worst is the higher collector over the lower emitter node,
 * so whole waveforms are combined with max(a, b) = (a + b + |a - b|) / 2.
+* Every Vce here is positive, so the window is a mask of ones and zeros.
+let window = time gt 6.5n
 let vce = 0
 foreach drive low high
   let supply = v(vcc_{$drive})
   let high = (v(x{$drive}_div.cka_p) + v(x{$drive}_div.cka_n) + abs(v(x{$drive}_div.cka_p) - v(x{$drive}_div.cka_n))) / 2
-  let worst = vecmax(high - v(x{$drive}_div.tail_in))
+  let worst = vecmax(window * (high - v(x{$drive}_div.tail_in)))
   let vce = (vce + worst + abs(vce - worst)) / 2
 
   foreach k 1 2 3 4 5 6
     foreach side p n
-      let worst = vecmax(supply - v(x{$drive}_div.ck{$k}_{$side}))
+      let worst = vecmax(window * (supply - v(x{$drive}_div.ck{$k}_{$side})))
       let vce = (vce + worst + abs(vce - worst)) / 2
     end
   end
@@ -119,9 +144,9 @@ foreach drive low high
     let tail = v(x{$drive}_div.x{$latch}.tail)
     let out_p = v(x{$drive}_div.{$latch}_p)
     let out_n = v(x{$drive}_div.{$latch}_n)
-    let worst = vecmax((track + hold + abs(track - hold)) / 2 - tail)
+    let worst = vecmax(window * ((track + hold + abs(track - hold)) / 2 - tail))
     let vce = (vce + worst + abs(vce - worst)) / 2
-    let worst = vecmax((out_p + out_n + abs(out_p - out_n)) / 2 - (track + hold - abs(track - hold)) / 2)
+    let worst = vecmax(window * ((out_p + out_n + abs(out_p - out_n)) / 2 - (track + hold - abs(track - hold)) / 2))
     let vce = (vce + worst + abs(vce - worst)) / 2
   end
 
@@ -131,16 +156,16 @@ foreach drive low high
   let tail = v(x{$drive}_div.xs6.tail)
   let out_p = v({$drive}_div_p)
   let out_n = v({$drive}_div_n)
-  let worst = vecmax((track + hold + abs(track - hold)) / 2 - tail)
+  let worst = vecmax(window * ((track + hold + abs(track - hold)) / 2 - tail))
   let vce = (vce + worst + abs(vce - worst)) / 2
-  let worst = vecmax((out_p + out_n + abs(out_p - out_n)) / 2 - (track + hold - abs(track - hold)) / 2)
+  let worst = vecmax(window * ((out_p + out_n + abs(out_p - out_n)) / 2 - (track + hold - abs(track - hold)) / 2))
   let vce = (vce + worst + abs(vce - worst)) / 2
 end
 echo "vce_max_v = $&vce"
 
-* division ratio over three output periods, the one farther from 64
-* The converter's delay follows the bias for about 12 ns after TEST_EN rises
-* (tens of ps, worth 0.3 in the ratio), so the window opens at 12 ns.
+* division ratio over ten output periods, the one farther from 64
+* The converter's delay follows its bias for about 10 ns after TEST_EN rises,
+* so the window opens at 11 ns.
 let f_in = v(fin)[0]
 let threshold = v(dvdd_low)[0] / 2
 let ratio = 64
@@ -148,10 +173,10 @@ let measured = 0
 foreach drive low high
   let t_first = -1
   let t_last = -1
-  meas tran t_first when v({$drive}_clk)=$&threshold rise=1 td=12n
-  meas tran t_last when v({$drive}_clk)=$&threshold rise=4 td=12n
-  if t_first > 12n & t_last > t_first
-    let ratio_drive = f_in * (t_last - t_first) / 3
+  meas tran t_first when v({$drive}_clk)=$&threshold rise=1 td=11n
+  meas tran t_last when v({$drive}_clk)=$&threshold rise=11 td=11n
+  if t_first > 11n & t_last > t_first
+    let ratio_drive = f_in * (t_last - t_first) / 10
     echo "ratio_{$drive} $&ratio_drive"
     if abs(ratio_drive - 64) >= abs(ratio - 64)
       let ratio = ratio_drive
@@ -163,10 +188,39 @@ if measured = 2
   echo "ratio = $&ratio"
 end
 
+* no LO: rising DIV_CLK edges from 11 ns to the end
+* A copy whose input stage is off would give none as well, so the count is
+* printed only when the stage is biased and steered by its offset.
+let none_steer = v(xnone_div.cka_p) - v(xnone_div.cka_n)
+meas tran steer avg none_steer from=11n to=38n
+echo "no_lo_steer_v $&steer"
+let edges = 0
+let counting = 1
+while counting
+  let t_edge = -1
+  let k = edges + 1
+  meas tran t_edge when v(none_clk)=$&threshold rise=$&k td=11n
+  if t_edge > 11n
+    let edges = edges + 1
+  else
+    let counting = 0
+  end
+  if edges >= 50
+    let counting = 0
+  end
+end
+if abs(steer) > 0.05
+  echo "no_lo_edges = $&edges"
+end
+
+* ITEST level of the 0.3 Vppd drive, dividing
+meas tran itest_v avg v(itest_low) from=11n to=38n
+echo "itest_v = $&itest_v"
+
 * supply currents of the 0.3 Vppd drive, off before TEST_EN and on while dividing
 meas tran vcc_off avg i(vvcc_low) from=0.2n to=0.5n
-meas tran vcc_on avg i(vvcc_low) from=12n to=22n
-meas tran dvdd_on avg i(vdvdd_low) from=12n to=22n
+meas tran vcc_on avg i(vvcc_low) from=11n to=38n
+meas tran dvdd_on avg i(vdvdd_low) from=11n to=38n
 let vcc_off_ua = -vcc_off * 1e6
 let vcc_on_ma = -vcc_on * 1e3
 let dvdd_on_ua = -dvdd_on * 1e6

@@ -13,27 +13,31 @@ XenB_drive_p EN_B EN VCC VCC sg13_hv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=12u pd=
 * The sink gates add up to a few pF, so a follower helper drives NB. It runs open
 * loop from two stacked diodes because a helper inside the mirror's loop rang for
 * 10 ns. The diodes also park ITEST near its working level while TEST_EN is low.
-Xref_hi ITEST ITEST REF VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=30u pd=30u $ same density as Xhelp, so NB sits at V(REF)
+Xref_hi ITEST ITEST REF VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=11.6p ad=11.6p ps=60u pd=60u $ same density as Xhelp, so NB sits at V(REF)
 Xref REF REF VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=30u pd=30u $ 100 uA unit, 20 um
-Xhelp HELP_D ITEST NB VSS sg13_hv_nmos w=60u l=0.5u ng=6 as=17p ad=17p ps=90u pd=90u $ 300 uA, same density as the reference
+Xhelp HELP_D ITEST NB VSS sg13_hv_nmos w=120u l=0.5u ng=12 as=34.8p ad=34.8p ps=180u pd=180u $ 300 uA, same density as Xref_hi
 Xhelp_on HELP_D EN_B VCC VCC sg13_hv_pmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ drops under 0.1 V at 2 mA of start-up charge
 Xhelp_load NB VSS VSS rppd w=1u l=10u $ 2.6 kOhm, 300 uA at 0.8 V
 
 * sinks off while TEST_EN is low
 Xoff_nb NB EN_B VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=30u pd=30u $ empties the sink gates within 1 ns
 
-* converter bias, 50 uA
-Xc2c_sink NBIAS_C2C NB VSS VSS sg13_hv_nmos w=10u l=0.5u as=2.9p ad=2.9p ps=15u pd=15u $ 50 uA
+* converter bias, 100 uA
+Xc2c_sink NBIAS_C2C NB VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=60u pd=60u $ 100 uA, as long as the latch sinks
 
 * input stage bias, 0.35 V under VCC and up at VCC when off
-Xbias_r VCC VB_IN VSS rppd w=1u l=13.5u $ 3.5 kOhm, 0.35 V at 100 uA
-Xbias_sink VB_IN NB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=30u pd=30u $ 100 uA
+* INB_P is biased 35 mV above INB_N. With no LO the input stage then holds the
+* first clock steered, and the divider cannot free-run (it ran at 52 GHz with
+* balanced inputs). The smallest LO puts about 0.23 Vppd on the bases.
+Xbias_r VCC VB_P VSS rppd w=1u l=12.5u $ with Xoffset 3.5 kOhm, 0.35 V at 100 uA
+Xoffset VB_P VB_IN VSS rppd w=1u l=1u $ 350 Ohm, 35 mV at 100 uA
+Xbias_sink VB_IN NB VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=60u pd=60u $ 100 uA, long like the latch sinks
 Xbias_dec VB_IN VSS cap_cmim w=8u l=8u $ about 100 fF, ground for the input common mode
 
 * input coupling, always on the LO
 Xcouple_p IN_P INB_P cap_cmim w=8u l=8u $ about 100 fF, four times the base capacitance
 Xcouple_n IN_N INB_N cap_cmim w=8u l=8u $ same as Xcouple_p
-Xbase_p VB_IN INB_P VSS rppd w=1u l=11u $ 3 kOhm, well above the base impedance at 23 GHz
+Xbase_p VB_P INB_P VSS rppd w=1u l=11u $ 3 kOhm, well above the base impedance at 23 GHz
 Xbase_n VB_IN INB_N VSS rppd w=1u l=11u $ same as Xbase_p
 
 * input stage, 1.6 mA
@@ -41,7 +45,7 @@ Xin_load_p CKA_P VCC VSS rppd w=1u l=0.6u $ 220 Ohm, 0.35 V swing
 Xin_load_n CKA_N VCC VSS rppd w=1u l=0.6u $ same as Xin_load_p
 Xin_p CKA_N INB_P TAIL_IN VSS npn13G2 Nx=2 $ Nx=2 for 1.6 mA below the fT peak current
 Xin_n CKA_P INB_N TAIL_IN VSS npn13G2 Nx=2 $ same as Xin_p
-Xin_sink TAIL_IN NB VSS VSS sg13_hv_nmos w=320u l=0.5u ng=32 as=93p ad=93p ps=480u pd=480u $ 1.6 mA
+Xin_sink TAIL_IN NB VSS VSS sg13_hv_nmos w=640u l=1u ng=64 as=186p ad=186p ps=960u pd=960u $ 1.6 mA, long like the latch sinks so the swing holds at VCC 2.75 V
 
 * clock followers, stage 1
 Xf1_p VCC CKA_P CK1_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -50,8 +54,8 @@ Xf1_sink_p CK1_P NB VSS VSS sg13_hv_nmos w=120u l=0.5u ng=12 as=35p ad=35p ps=18
 Xf1_sink_n CK1_N NB VSS VSS sg13_hv_nmos w=120u l=0.5u ng=12 as=35p ad=35p ps=180u pd=180u $ 0.6 mA, enough for the next clock pair at its rate
 
 * stage 1, 26 GHz clock, 1.4 mA a latch
-Xm1 S1_N S1_P CK1_P CK1_N M1_P M1_N NB VCC VSS crav_latch rl=0.56u ws=280u ng=28
-Xs1 M1_P M1_N CK1_N CK1_P S1_P S1_N NB VCC VSS crav_latch rl=0.56u ws=280u ng=28
+Xm1 S1_N S1_P CK1_P CK1_N M1_P M1_N NB VCC VSS crav_latch rl=0.56u ws=420u ng=42
+Xs1 M1_P M1_N CK1_N CK1_P S1_P S1_N NB VCC VSS crav_latch rl=0.56u ws=420u ng=42
 
 * clock followers, stage 2
 Xf2_p VCC M1_P CK2_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -60,8 +64,8 @@ Xf2_sink_p CK2_P NB VSS VSS sg13_hv_nmos w=80u l=0.5u ng=8 as=23p ad=23p ps=120u
 Xf2_sink_n CK2_N NB VSS VSS sg13_hv_nmos w=80u l=0.5u ng=8 as=23p ad=23p ps=120u pd=120u $ 0.4 mA, enough for the next clock pair at its rate
 
 * stage 2, 13 GHz clock, 0.8 mA a latch
-Xm2 S2_N S2_P CK2_P CK2_N M2_P M2_N NB VCC VSS crav_latch rl=1.2u ws=160u ng=16
-Xs2 M2_P M2_N CK2_N CK2_P S2_P S2_N NB VCC VSS crav_latch rl=1.2u ws=160u ng=16
+Xm2 S2_N S2_P CK2_P CK2_N M2_P M2_N NB VCC VSS crav_latch rl=1.2u ws=240u ng=24
+Xs2 M2_P M2_N CK2_N CK2_P S2_P S2_N NB VCC VSS crav_latch rl=1.2u ws=240u ng=24
 
 * clock followers, stage 3
 Xf3_p VCC M2_P CK3_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -70,8 +74,8 @@ Xf3_sink_p CK3_P NB VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6 as=17p ad=17p ps=90u 
 Xf3_sink_n CK3_N NB VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6 as=17p ad=17p ps=90u pd=90u $ 0.3 mA, enough for the next clock pair at its rate
 
 * stage 3, 6.5 GHz clock, 0.5 mA a latch
-Xm3 S3_N S3_P CK3_P CK3_N M3_P M3_N NB VCC VSS crav_latch rl=2.06u ws=100u ng=10
-Xs3 M3_P M3_N CK3_N CK3_P S3_P S3_N NB VCC VSS crav_latch rl=2.06u ws=100u ng=10
+Xm3 S3_N S3_P CK3_P CK3_N M3_P M3_N NB VCC VSS crav_latch rl=2.06u ws=150u ng=15
+Xs3 M3_P M3_N CK3_N CK3_P S3_P S3_N NB VCC VSS crav_latch rl=2.06u ws=150u ng=15
 
 * clock followers, stage 4
 Xf4_p VCC M3_P CK4_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -80,8 +84,8 @@ Xf4_sink_p CK4_P NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u 
 Xf4_sink_n CK4_N NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ 0.2 mA, enough for the next clock pair at its rate
 
 * stage 4, 0.4 mA a latch
-Xm4 S4_N S4_P CK4_P CK4_N M4_P M4_N NB VCC VSS crav_latch rl=2.65u ws=80u ng=8
-Xs4 M4_P M4_N CK4_N CK4_P S4_P S4_N NB VCC VSS crav_latch rl=2.65u ws=80u ng=8
+Xm4 S4_N S4_P CK4_P CK4_N M4_P M4_N NB VCC VSS crav_latch rl=2.65u ws=120u ng=12
+Xs4 M4_P M4_N CK4_N CK4_P S4_P S4_N NB VCC VSS crav_latch rl=2.65u ws=120u ng=12
 
 * clock followers, stage 5
 Xf5_p VCC M4_P CK5_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -90,8 +94,8 @@ Xf5_sink_p CK5_P NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u 
 Xf5_sink_n CK5_N NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ 0.2 mA, enough for the next clock pair at its rate
 
 * stage 5
-Xm5 S5_N S5_P CK5_P CK5_N M5_P M5_N NB VCC VSS crav_latch rl=2.65u ws=80u ng=8
-Xs5 M5_P M5_N CK5_N CK5_P S5_P S5_N NB VCC VSS crav_latch rl=2.65u ws=80u ng=8
+Xm5 S5_N S5_P CK5_P CK5_N M5_P M5_N NB VCC VSS crav_latch rl=2.65u ws=120u ng=12
+Xs5 M5_P M5_N CK5_N CK5_P S5_P S5_N NB VCC VSS crav_latch rl=2.65u ws=120u ng=12
 
 * clock followers, stage 6
 Xf6_p VCC M5_P CK6_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -100,8 +104,8 @@ Xf6_sink_p CK6_P NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u 
 Xf6_sink_n CK6_N NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ 0.2 mA, enough for the next clock pair at its rate
 
 * stage 6, drives the converter
-Xm6 OUT_N OUT_P CK6_P CK6_N M6_P M6_N NB VCC VSS crav_latch rl=2.65u ws=80u ng=8
-Xs6 M6_P M6_N CK6_N CK6_P OUT_P OUT_N NB VCC VSS crav_latch rl=2.65u ws=80u ng=8
+Xm6 OUT_N OUT_P CK6_P CK6_N M6_P M6_N NB VCC VSS crav_latch rl=2.65u ws=120u ng=12
+Xs6 M6_P M6_N CK6_N CK6_P OUT_P OUT_N NB VCC VSS crav_latch rl=2.65u ws=120u ng=12
 
 * wire loads
 Cw_in_p INB_P VSS 3f
