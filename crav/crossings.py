@@ -70,6 +70,7 @@ TARGETS = {
     "divider": (
         Target("vce_max_v", "V", high=1.5, row="divider_vce", close=0.05),
         Target("ratio", "", low=63.9, high=64.1, row="divider_mismatch", close=0.01),
+        Target("no_lo_edges", "", high=0, row="no_lo_silent"),
     ),
     "startup": (Target("t90_ns", "ns", high=15, row="startup", close=1),),
 }

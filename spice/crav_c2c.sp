@@ -6,9 +6,13 @@
 * quickly when TEST_EN rises. The converter's delay follows VB2 while it settles.
 Xbias_in NBIAS_C2C NBIAS_C2C DVDD DVDD sg13_lv_pmos w=24u l=0.5u ng=6 as=4.6p ad=4.6p ps=36u pd=36u $ 100 uA at low density, so Xbias_out and the divider's sink stay saturated at 1.08 V
 Xbias_out VB2 NBIAS_C2C DVDD DVDD sg13_lv_pmos w=48u l=0.5u ng=12 as=9.1p ad=9.1p ps=72u pd=72u $ twice Xbias_in, 200 uA
-* The shift resistor puts the input common mode 0.2 V above the tail gate, so the stack fits 1.08 V.
-Xbias_shift VB2 VB1 VSS rppd w=1u l=3.6u $ 1 kOhm, 0.2 V at 200 uA
-Xbias_diode VB1 VB1 VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=1.5p ad=1.5p ps=12u pd=12u $ same density as the tail
+* The shift resistor puts the input common mode 0.35 V above the tail gate, so
+* the stack fits 1.08 V. The diode's drain sits 0.2 V under its gate, at the
+* tail's drain level, because a mirror this close to threshold loses a fifth of
+* its current between 0.45 and 0.25 V of drain.
+Xbias_shift VB2 VB1 VSS rppd w=1u l=7.5u $ 2 kOhm
+Xbias_drop VB1 VB1_D VSS rppd w=1u l=4.5u $ 1.2 kOhm
+Xbias_diode VB1_D VB1 VSS VSS sg13_lv_nmos w=32u l=1u ng=4 as=6.1p ad=6.1p ps=48u pd=48u $ same density as the tail
 Xbias_dec VB2 VSS cap_cmim w=6u l=6u $ about 50 fF
 
 * input coupling, 0.6 ns with the gate resistors
@@ -18,7 +22,7 @@ Xgate_p VB2 GATE_P VSS rhigh w=0.5u l=4.5u $ 12.5 kOhm, so the gates follow VB2 
 Xgate_n VB2 GATE_N VSS rhigh w=0.5u l=4.5u $ same as Xgate_p
 
 * pair, 150 uA tail
-Xtail TAIL VB1 VSS VSS sg13_lv_nmos w=6u l=0.5u ng=2 as=1.1p ad=1.1p ps=9u pd=9u $ 150 uA, three quarters of Xbias_diode
+Xtail TAIL VB1 VSS VSS sg13_lv_nmos w=28u l=1u ng=4 as=5.3p ad=5.3p ps=42u pd=42u $ 140 to 170 uA over the corners, seven eighths of Xbias_diode
 Xpair_p MIRROR GATE_P TAIL VSS sg13_lv_nmos w=4u l=0.25u as=0.76p ad=0.76p ps=6u pd=6u $ gm for 1 ns edges from a 0.3 V input
 Xpair_n AMP GATE_N TAIL VSS sg13_lv_nmos w=4u l=0.25u as=0.76p ad=0.76p ps=6u pd=6u $ same as Xpair_p
 Xload_in MIRROR MIRROR DVDD DVDD sg13_lv_pmos w=12u l=0.25u ng=3 as=2.3p ad=2.3p ps=18u pd=18u $ wide, so AMP idles near the inverter threshold

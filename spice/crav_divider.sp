@@ -54,8 +54,8 @@ Xf1_sink_p CK1_P NB VSS VSS sg13_hv_nmos w=120u l=0.5u ng=12 as=35p ad=35p ps=18
 Xf1_sink_n CK1_N NB VSS VSS sg13_hv_nmos w=120u l=0.5u ng=12 as=35p ad=35p ps=180u pd=180u $ 0.6 mA, enough for the next clock pair at its rate
 
 * stage 1, 26 GHz clock, 1.4 mA a latch
-Xm1 S1_N S1_P CK1_P CK1_N M1_P M1_N NB VCC VSS crav_latch rl=0.56u ws=420u ng=42
-Xs1 M1_P M1_N CK1_N CK1_P S1_P S1_N NB VCC VSS crav_latch rl=0.56u ws=420u ng=42
+Xm1 S1_N S1_P CK1_P CK1_N M1_P M1_N NB VCC VSS crav_latch rl=0.56u ws=462u ng=42
+Xs1 M1_P M1_N CK1_N CK1_P S1_P S1_N NB VCC VSS crav_latch rl=0.56u ws=462u ng=42
 
 * clock followers, stage 2
 Xf2_p VCC M1_P CK2_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -64,8 +64,8 @@ Xf2_sink_p CK2_P NB VSS VSS sg13_hv_nmos w=80u l=0.5u ng=8 as=23p ad=23p ps=120u
 Xf2_sink_n CK2_N NB VSS VSS sg13_hv_nmos w=80u l=0.5u ng=8 as=23p ad=23p ps=120u pd=120u $ 0.4 mA, enough for the next clock pair at its rate
 
 * stage 2, 13 GHz clock, 0.8 mA a latch
-Xm2 S2_N S2_P CK2_P CK2_N M2_P M2_N NB VCC VSS crav_latch rl=1.2u ws=240u ng=24
-Xs2 M2_P M2_N CK2_N CK2_P S2_P S2_N NB VCC VSS crav_latch rl=1.2u ws=240u ng=24
+Xm2 S2_N S2_P CK2_P CK2_N M2_P M2_N NB VCC VSS crav_latch rl=1.2u ws=264u ng=24
+Xs2 M2_P M2_N CK2_N CK2_P S2_P S2_N NB VCC VSS crav_latch rl=1.2u ws=264u ng=24
 
 * clock followers, stage 3
 Xf3_p VCC M2_P CK3_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -74,8 +74,8 @@ Xf3_sink_p CK3_P NB VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6 as=17p ad=17p ps=90u 
 Xf3_sink_n CK3_N NB VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6 as=17p ad=17p ps=90u pd=90u $ 0.3 mA, enough for the next clock pair at its rate
 
 * stage 3, 6.5 GHz clock, 0.5 mA a latch
-Xm3 S3_N S3_P CK3_P CK3_N M3_P M3_N NB VCC VSS crav_latch rl=2.06u ws=150u ng=15
-Xs3 M3_P M3_N CK3_N CK3_P S3_P S3_N NB VCC VSS crav_latch rl=2.06u ws=150u ng=15
+Xm3 S3_N S3_P CK3_P CK3_N M3_P M3_N NB VCC VSS crav_latch rl=2.06u ws=165u ng=15
+Xs3 M3_P M3_N CK3_N CK3_P S3_P S3_N NB VCC VSS crav_latch rl=2.06u ws=165u ng=15
 
 * clock followers, stage 4
 Xf4_p VCC M3_P CK4_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -84,8 +84,8 @@ Xf4_sink_p CK4_P NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u 
 Xf4_sink_n CK4_N NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ 0.2 mA, enough for the next clock pair at its rate
 
 * stage 4, 0.4 mA a latch
-Xm4 S4_N S4_P CK4_P CK4_N M4_P M4_N NB VCC VSS crav_latch rl=2.65u ws=120u ng=12
-Xs4 M4_P M4_N CK4_N CK4_P S4_P S4_N NB VCC VSS crav_latch rl=2.65u ws=120u ng=12
+Xm4 S4_N S4_P CK4_P CK4_N M4_P M4_N NB VCC VSS crav_latch rl=2.65u ws=132u ng=12
+Xs4 M4_P M4_N CK4_N CK4_P S4_P S4_N NB VCC VSS crav_latch rl=2.65u ws=132u ng=12
 
 * clock followers, stage 5
 Xf5_p VCC M4_P CK5_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -94,8 +94,8 @@ Xf5_sink_p CK5_P NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u 
 Xf5_sink_n CK5_N NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ 0.2 mA, enough for the next clock pair at its rate
 
 * stage 5
-Xm5 S5_N S5_P CK5_P CK5_N M5_P M5_N NB VCC VSS crav_latch rl=2.65u ws=120u ng=12
-Xs5 M5_P M5_N CK5_N CK5_P S5_P S5_N NB VCC VSS crav_latch rl=2.65u ws=120u ng=12
+Xm5 S5_N S5_P CK5_P CK5_N M5_P M5_N NB VCC VSS crav_latch rl=2.65u ws=132u ng=12
+Xs5 M5_P M5_N CK5_N CK5_P S5_P S5_N NB VCC VSS crav_latch rl=2.65u ws=132u ng=12
 
 * clock followers, stage 6
 Xf6_p VCC M5_P CK6_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -104,8 +104,8 @@ Xf6_sink_p CK6_P NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u 
 Xf6_sink_n CK6_N NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ 0.2 mA, enough for the next clock pair at its rate
 
 * stage 6, drives the converter
-Xm6 OUT_N OUT_P CK6_P CK6_N M6_P M6_N NB VCC VSS crav_latch rl=2.65u ws=120u ng=12
-Xs6 M6_P M6_N CK6_N CK6_P OUT_P OUT_N NB VCC VSS crav_latch rl=2.65u ws=120u ng=12
+Xm6 OUT_N OUT_P CK6_P CK6_N M6_P M6_N NB VCC VSS crav_latch rl=2.65u ws=132u ng=12
+Xs6 M6_P M6_N CK6_N CK6_P OUT_P OUT_N NB VCC VSS crav_latch rl=2.65u ws=132u ng=12
 
 * wire loads
 Cw_in_p INB_P VSS 3f

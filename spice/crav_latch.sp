@@ -1,5 +1,5 @@
 * crav_latch: npn13G2 CML latch, transparent while CK_P is high
-.subckt crav_latch D_P D_N CK_P CK_N Q_P Q_N NB VCC VSS rl=0.56u ws=420u ng=42
+.subckt crav_latch D_P D_N CK_P CK_N Q_P Q_N NB VCC VSS rl=0.56u ws=462u ng=42
 
 * loads
 Xload_p Q_P VCC VSS rppd w=1u l={rl} $ rl sets about 0.3 V swing at the stage current
@@ -19,7 +19,7 @@ Xclock_n HOLD CK_N TAIL VSS npn13G2 Nx=1 $ matches the track pair
 
 * tail sink
 * The sink is hv because it takes most of the 2.75 V stack when the bias is off.
-Xsink TAIL NB VSS VSS sg13_hv_nmos w={ws} l=0.75u ng={ng} as={ws*0.29u} ad={ws*0.29u} ps={1.5*ws} pd={1.5*ws} $ 30 um per 100 uA, 0.75 um long to hold the current at low drain voltage
+Xsink TAIL NB VSS VSS sg13_hv_nmos w={ws} l=0.75u ng={ng} as={ws*0.29u} ad={ws*0.29u} ps={1.5*ws} pd={1.5*ws} $ 33 um per 100 uA, 0.75 um long to hold the current at low drain voltage
 
 * wire loads
 Cw_q_p Q_P VSS 3f

@@ -104,7 +104,7 @@ def report_of_one_job(tmp_path, bench, run_log, sim_log):
 
 def test_failed_sim_is_a_miss(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
-    misses, _ = report_of_one_job(tmp_path, "divider", "vce_max_v = 1.2\nratio = 64.01\n",
+    misses, _ = report_of_one_job(tmp_path, "divider", "vce_max_v = 1.2\nratio = 64.01\nno_lo_edges = 0\n",
                                   "signoff sim ...\nfrom commit abc1234\nexit 1\n")
     assert misses == ["signoff sim of the divider bench at ss_hot ended with exit code 1 "
                       "(build/crossings/divider-ss_hot.sim.log)."]
@@ -132,6 +132,12 @@ def test_margin_is_to_the_nearer_bound(value, margin):
     assert crossings.Target("ratio", "", low=63.9, high=64.1).margin(value) == pytest.approx(margin)
 
 
+@pytest.mark.parametrize("edges, met", [(0, True), (1, False), (12, False)])
+def test_any_edge_without_lo_is_a_miss(edges, met):
+    target = dict((t.figure, t) for t in crossings.TARGETS["divider"])["no_lo_edges"]
+    assert target.met(edges) is met
+
+
 def test_printed_figure_has_no_margin():
     assert crossings.Target("f0_ghz", "GHz").margin(23.0) is None
 
@@ -141,7 +147,7 @@ def test_narrow_margin_is_listed(tmp_path, monkeypatch):
     out = tmp_path / "out"
     run = out / "divider-ss_hot" / "spec" / "divider" / "ss_hot"
     run.mkdir(parents=True)
-    (run / "run.log").write_text("vce_max_v = 1.2\nratio = 63.902\n")
+    (run / "run.log").write_text("vce_max_v = 1.2\nratio = 63.902\nno_lo_edges = 0\n")
     (out / "divider-ss_hot.sim.log").write_text("signoff sim ...\nfrom commit abc1234\nexit 0\n")
     corners = {"ss_hot": {"name": "ss_hot", "process": "ss", "vdd": 1.08, "temp": 105,
                           "params": {"vcc": 2.25}}}
