@@ -5,7 +5,10 @@ CRAV divider and converter at 26 GHz, small and largest LO and no LO
 * With every sink off at t = 0 the operating point needs more than the default
 * 100 iterations in the cold, and ngspice would otherwise fall back to a
 * transient operating point without saying so in the figures.
-.options method=gear reltol=1e-4 itl1=1000
+* With the bias off the emitters float and every npn13G2 sits at zero current,
+* and the cold operating point failed on the input pair after unrelated changes
+* in the converter. A 1 TOhm shunt on every node gives them a DC path.
+.options method=gear reltol=1e-4 itl1=1000 rshunt=1e12
 
 * supplies, one VCC source a drive so the currents can be told apart
 Vvcc_low VCC_LOW 0 {vcc}
@@ -122,9 +125,10 @@ tran 1p 38n 0 2p
 * largest Vce of any npn13G2 over both drives, after the kicks
 * Within a latch the worst is the higher collector over the lower emitter node,
 * so whole waveforms are combined with max(a, b) = (a + b + |a - b|) / 2.
-* Every Vce here is positive, so the window is a mask of ones and zeros.
+* Every Vce here is positive, so the window is a mask of ones and zeros. A run
+* that never reached the measures leaves vce_max_v at -1, which fails the row.
 let window = time gt 6.5n
-let vce = 0
+let vce = -1
 foreach drive low high
   let supply = v(vcc_{$drive})
   let high = (v(x{$drive}_div.cka_p) + v(x{$drive}_div.cka_n) + abs(v(x{$drive}_div.cka_p) - v(x{$drive}_div.cka_n))) / 2
