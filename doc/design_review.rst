@@ -8,7 +8,9 @@ Findings R1 to R14 come from the first reading, S1 to S4 from the second,
 T1 to T5 from a reading of the phase-noise budget, the oxide limit, the
 drawn core and the readout after the first circuit, and U1 to U5 from a
 reading of the plan for the later work (harmonic shaping, the common-mode
-resonance, the amplitude detector and CI time).
+resonance, the amplitude detector and CI time). V1 to V6 come from a reading of
+the divider and converter netlists with an operating point at ss_cold and a
+14 ns transient at tt.
 
 .. list-table::
    :header-rows: 1
@@ -276,3 +278,80 @@ resonance, the amplitude detector and CI time).
        path's power with the logic (36.8 + 2.05 mW). A DVDD detector must
        be counted in test_path_mw when it is built.
      - power_test; the datasheet's power section
+   * - V1
+     - With no LO the divider free-ran (DIV_CLK 809 MHz at tt with balanced
+       inputs, 446 MHz with 40 mV imbalance), so a dead oscillator still gave
+       a count and DONE.
+     - high
+     - The input pair's bases are biased 35 mV apart (Xoffset, 350 Ohm at
+       100 uA), which keeps the first clock steered with no LO and stops the
+       divider. The smallest LO puts about 0.23 Vppd on the bases, so the
+       offset only moves its crossings. The divider bench carries a third
+       copy with its inputs held at 1.2 V through 50 Ohm and counts its
+       DIV_CLK edges from 11 ns on. The count is printed only when that
+       copy's input stage is biased and steered, so a dead copy cannot pass.
+     - no_lo_silent row (divider bench, every corner) and
+       no_lo_silent_mismatch (10 samples); divider_mismatch at 0.3 Vppd;
+       tests/test_crossings.py
+   * - V2
+     - At ss_cold the sinks followed their drain voltage. The first latch's
+       tail had 58 mV above saturation and carried 1.14 mA against 1.40 mA,
+       and at VCC 2.75 V with ss devices vce_max_v was 1.406 V.
+     - medium
+     - The latch sinks are 0.75 um long at 33 um per 100 uA, and the input
+       stage's sink and its bias sink are 1 um long at 40 um per 100 uA.
+       The reference and the followers' sinks stay 0.5 um long, because a
+       20 um by 0.5 um device and a 40 um by 1 um device need the same gate
+       voltage for 100 uA within a few mV. At ss_cold the first latch now
+       carries 1.33 mA at 0.26 V of drain and the later latches 99 to 100%
+       of their design current. The load resistors were left as they were,
+       because the flatter sinks alone brought vce_max_v down.
+     - divider_vce at every corner; make crossings (ss_cold_vcc_high);
+       sink currents from a transient of one divider at ss_cold
+   * - V3
+     - divider_mismatch was read over three output periods from 12 ns, so it
+       mostly saw the converter settling (tens of ps, worth 0.3 in the
+       ratio).
+     - medium
+     - The ratio is read over ten output periods from 11 ns at both drives.
+       The converter settles sooner: its mirror input is 100 uA and its gate
+       resistors are 12.5 kOhm, so the gates follow VB2 within about 8 ns of
+       TEST_EN at tt and 12 ns at ss_cold. The run is 38 ns long (it was
+       25.5 ns) and simulates three copies.
+     - divider_mismatch (10 samples at tt); divider bench at every corner
+   * - V4
+     - ITEST sits about 2 V above ground (two stacked diodes), 0.25 V under
+       VCC 2.25 V for whatever feeds it, and the benches fed it from ideal
+       sources.
+     - medium
+     - The diode and follower pair that sets ITEST runs at half its former
+       density, which lowers the pin by about 60 mV. The README's port table
+       gives the pin's level and the compliance its source needs. The
+       divider bench feeds every copy from a pMOS mirror on VCC (40 um by
+       1 um sg13_hv_pmos), which leaves saturation about 0.2 V under VCC.
+     - divider bench (itest_v, and every row through the real source);
+       README port table
+   * - V5
+     - At ss_cold with DVDD 1.08 V the converter ran at about 73% of its
+       bias, because its pMOS diode needed 0.76 V and left the divider's sink
+       in triode, and its output idled at 0.37 V against an inverter
+       threshold near 0.54 V.
+     - medium
+     - The pMOS mirror runs at a third of its former density, and the
+       divider's sink for it is 1 um long, so both stay saturated. The
+       tail and its diode are 1 um long, and the diode's drain is held
+       0.2 V under its gate, at the tail's own drain level, because these
+       devices work close to threshold where the drain voltage sets the
+       current. The mirror loads are three times wider and the first
+       inverter's nMOS is as wide as its pMOS. The tail carries 145 uA at
+       ss_cold and 172 uA at tt, and the output idles at 0.45 V against a
+       threshold of 0.53 V at ss_cold and at 0.61 V against 0.58 V at tt.
+     - divider bench at every corner (ratio, no_lo_edges); transients of one
+       converter at ss_cold and tt
+   * - V6
+     - The divider bench injects ideal 10 uA kicks into every latch up to
+       6 ns, inside the vce_max_v window.
+     - low
+     - The kicks stay in the bench, and vce_max_v is read from 6.5 ns on,
+       after they end.
+     - divider_vce
