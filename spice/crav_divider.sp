@@ -74,8 +74,10 @@ Xf3_sink_p CK3_P NB VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6 as=17p ad=17p ps=90u 
 Xf3_sink_n CK3_N NB VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6 as=17p ad=17p ps=90u pd=90u $ 0.3 mA, enough for the next clock pair at its rate
 
 * stage 3, 6.5 GHz clock, 0.5 mA a latch
-Xm3 S3_N S3_P CK3_P CK3_N M3_P M3_N NB VCC VSS crav_latch rl=2.06u ws=165u ng=15
-Xs3 M3_P M3_N CK3_N CK3_P S3_P S3_N NB VCC VSS crav_latch rl=2.06u ws=165u ng=15
+* The loads of stages 3 to 5 are 8% under their first sizing, so the followers
+* they drive keep Vce under 1.35 V at VCC 2.75 V in the cold.
+Xm3 S3_N S3_P CK3_P CK3_N M3_P M3_N NB VCC VSS crav_latch rl=1.9u ws=165u ng=15
+Xs3 M3_P M3_N CK3_N CK3_P S3_P S3_N NB VCC VSS crav_latch rl=1.9u ws=165u ng=15
 
 * clock followers, stage 4
 Xf4_p VCC M3_P CK4_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -84,8 +86,8 @@ Xf4_sink_p CK4_P NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u 
 Xf4_sink_n CK4_N NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ 0.2 mA, enough for the next clock pair at its rate
 
 * stage 4, 0.4 mA a latch
-Xm4 S4_N S4_P CK4_P CK4_N M4_P M4_N NB VCC VSS crav_latch rl=2.65u ws=132u ng=12
-Xs4 M4_P M4_N CK4_N CK4_P S4_P S4_N NB VCC VSS crav_latch rl=2.65u ws=132u ng=12
+Xm4 S4_N S4_P CK4_P CK4_N M4_P M4_N NB VCC VSS crav_latch rl=2.45u ws=132u ng=12
+Xs4 M4_P M4_N CK4_N CK4_P S4_P S4_N NB VCC VSS crav_latch rl=2.45u ws=132u ng=12
 
 * clock followers, stage 5
 Xf5_p VCC M4_P CK5_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -94,8 +96,8 @@ Xf5_sink_p CK5_P NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u 
 Xf5_sink_n CK5_N NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ 0.2 mA, enough for the next clock pair at its rate
 
 * stage 5
-Xm5 S5_N S5_P CK5_P CK5_N M5_P M5_N NB VCC VSS crav_latch rl=2.65u ws=132u ng=12
-Xs5 M5_P M5_N CK5_N CK5_P S5_P S5_N NB VCC VSS crav_latch rl=2.65u ws=132u ng=12
+Xm5 S5_N S5_P CK5_P CK5_N M5_P M5_N NB VCC VSS crav_latch rl=2.45u ws=132u ng=12
+Xs5 M5_P M5_N CK5_N CK5_P S5_P S5_N NB VCC VSS crav_latch rl=2.45u ws=132u ng=12
 
 * clock followers, stage 6
 Xf6_p VCC M5_P CK6_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
