@@ -304,8 +304,13 @@ the divider and converter netlists with an operating point at ss_cold and a
        20 um by 0.5 um device and a 40 um by 1 um device need the same gate
        voltage for 100 uA within a few mV. At ss_cold the first latch now
        carries 1.33 mA at 0.26 V of drain and the later latches 99 to 100%
-       of their design current. The load resistors were left as they were,
-       because the flatter sinks alone brought vce_max_v down.
+       of their design current. With flatter sinks the highest Vce at VCC
+       2.75 V in the cold moved to the followers of stages 4 to 6, so the
+       loads of stages 3 to 5 are 8% smaller. Note that the sink gates now
+       take longer to charge. Settled at tt, the test path draws 15.07 mA
+       from VCC and 0.50 mA from DVDD (about 38.3 mW, 0.8 mW more than
+       before), while the power bench, which reads 6 to 8 ns after ITEST
+       rises, gives 32.5 mW.
      - divider_vce at every corner; make crossings (ss_cold_vcc_high);
        sink currents from a transient of one divider at ss_cold
    * - V3
