@@ -120,7 +120,7 @@ foreach drive low high
     save v(x{$drive}_div.s{$k}_p) v(x{$drive}_div.s{$k}_n)
   end
 end
-tran 1p 38n 0 2p
+tran 1p 39n 0 2p
 
 * largest Vce of any npn13G2 over both drives, after the kicks
 * Within a latch the worst is the higher collector over the lower emitter node,
@@ -169,7 +169,8 @@ echo "vce_max_v = $&vce"
 
 * division ratio over ten output periods, the one farther from 64
 * The converter's delay follows its bias for about 10 ns after TEST_EN rises,
-* so the window opens at 11 ns.
+* so the window opens at 11 ns. The eleventh edge can come 27.1 ns later, so
+* the run is 39 ns long.
 let f_in = v(fin)[0]
 let threshold = v(dvdd_low)[0] / 2
 let ratio = 64
@@ -196,7 +197,7 @@ end
 * A copy whose input stage is off would give none as well, so the count is
 * printed only when the stage is biased and steered by its offset.
 let none_steer = v(xnone_div.cka_p) - v(xnone_div.cka_n)
-meas tran steer avg none_steer from=11n to=38n
+meas tran steer avg none_steer from=11n to=39n
 echo "no_lo_steer_v $&steer"
 let edges = 0
 let counting = 1
@@ -218,13 +219,13 @@ if abs(steer) > 0.05
 end
 
 * ITEST level of the 0.3 Vppd drive, dividing
-meas tran itest_v avg v(itest_low) from=11n to=38n
+meas tran itest_v avg v(itest_low) from=11n to=39n
 echo "itest_v = $&itest_v"
 
 * supply currents of the 0.3 Vppd drive, off before TEST_EN and on while dividing
 meas tran vcc_off avg i(vvcc_low) from=0.2n to=0.5n
-meas tran vcc_on avg i(vvcc_low) from=11n to=38n
-meas tran dvdd_on avg i(vdvdd_low) from=11n to=38n
+meas tran vcc_on avg i(vvcc_low) from=11n to=39n
+meas tran dvdd_on avg i(vdvdd_low) from=11n to=39n
 let vcc_off_ua = -vcc_off * 1e6
 let vcc_on_ma = -vcc_on * 1e3
 let dvdd_on_ua = -dvdd_on * 1e6

@@ -321,7 +321,7 @@ the divider and converter netlists with an operating point at ss_cold and a
      - The ratio is read over ten output periods from 11 ns at both drives.
        The converter settles sooner: its mirror input is 100 uA and its gate
        resistors are 12.5 kOhm, so the gates follow VB2 within about 8 ns of
-       TEST_EN at tt and 12 ns at ss_cold. The run is 38 ns long (it was
+       TEST_EN at tt and 12 ns at ss_cold. The run is 39 ns long (it was
        25.5 ns) and simulates three copies.
      - divider_mismatch (10 samples at tt); divider bench at every corner
    * - V4
