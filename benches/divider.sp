@@ -6,9 +6,10 @@ CRAV divider and converter at 26 GHz, small and largest LO and no LO
 * 100 iterations in the cold, and ngspice would otherwise fall back to a
 * transient operating point without saying so in the figures.
 * With the bias off the emitters float and every npn13G2 sits at zero current,
-* and the cold operating point failed on the input pair after unrelated changes
-* in the converter. A 1 TOhm shunt on every node gives them a DC path.
-.options method=gear reltol=1e-4 itl1=1000 rshunt=1e12
+* and the operating point failed on the input pair (at ss_cold, and in a
+* mismatch sample at tt). A 1 TOhm shunt on every node and gmin at 1e-10 let
+* it converge.
+.options method=gear reltol=1e-4 itl1=1000 rshunt=1e12 gmin=1e-10
 
 * supplies, one VCC source a drive so the currents can be told apart
 Vvcc_low VCC_LOW 0 {vcc}
