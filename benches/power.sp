@@ -42,17 +42,18 @@ Ramp_ref AMP_REF 0 10meg
 
 .control
 set num_threads=1
-tran 0.25p 13n 0 0.25p
+tran 0.25p 21n 0 0.25p
 
 let vd = v(xdut.d_p) - v(xdut.d_n)
 
-* test path off: 3 to 5 ns; on: 11 to 13 ns, after the divider has settled
+* test path off: 3 to 5 ns; on: 19 to 21 ns. The sinks' gates take about
+* 14 ns to charge, and at 6 to 8 ns the VCC current read 13% low.
 meas tran off_cycles trig vd val=0 rise=1 td=3n targ vd val=0 rise=41 td=3n
-meas tran on_cycles trig vd val=0 rise=1 td=11n targ vd val=0 rise=41 td=11n
+meas tran on_cycles trig vd val=0 rise=1 td=19n targ vd val=0 rise=41 td=19n
 meas tran i_vdd_off avg i(Vdd) from=3n to=5n
 meas tran i_vcc_off avg i(Vcc) from=3n to=5n
-meas tran i_vcc_on avg i(Vcc) from=11n to=13n
-meas tran i_dvdd_on avg i(Vdvdd) from=11n to=13n
+meas tran i_vcc_on avg i(Vcc) from=19n to=21n
+meas tran i_dvdd_on avg i(Vdvdd) from=19n to=21n
 meas tran vdd_v avg v(VDD) from=3n to=5n
 meas tran vcc_v avg v(VCC) from=3n to=5n
 

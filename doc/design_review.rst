@@ -243,9 +243,17 @@ the divider and converter netlists with an operating point at ss_cold and a
        input npn13G2, and separate emitters cost the input pair its Vce
        margin.
      - high
-     - No keep-alive was added. The cause of the stop is not found yet, and
-       the top bench still runs at reltol 5e-5.
-     - count and function_typ rows (top bench, every corner); divider_vce
+     - No keep-alive was added. The stop was repeated with the input
+       stage's nodes saved: the on device saturated at each LO peak
+       (base-collector 0.54 V forward), because the input sink's drain
+       capacitance let the pair draw current peaks of twice its bias, and
+       the stop fell on one of the tank noise source's breakpoints, set
+       every 1 ps. A 150 Ohm resistor between the emitters and the sink
+       brings the junction down to about 0.2 V forward, the top bench's
+       noise steps every 5 ps, and the bench is back at reltol 1e-4
+       (doc/failures.rst).
+     - count, function_typ and detector_accuracy rows (top bench, every
+       corner, reltol 1e-4); divider_vce
    * - U3
      - The pair's gate capacitance ties the common source to the
        secondary's common-mode node, so a common-mode resonance depends on

@@ -260,9 +260,15 @@ Fix: the top bench's noise steps every 5 ps (white to 100 GHz still), and
 the bench is back at ``reltol=1e-4``. START rises at 17 ns, when the counter
 is ready for it, so the window opens at 28 ns in place of 32. A run at tt and
 VTUNE 0.6 V then took 18 minutes to DONE at 72 ns (code 11, count_error
-0.19), against 30 minutes in the clean-clone run at e2b08c9. The input
-stage's saturation is mended in the circuit (see the divider's entries
-below).
+0.19), against 30 minutes in the clean-clone run at e2b08c9.
+
+The saturation is mended in the circuit. A 150 Ohm rppd (Xin_rtail) now
+sits between the pair's emitters and the input sink, whose drain
+capacitance had held the emitters still at 2f0. In a deck of the input
+stage and its followers alone at tt, driven with 1.04 Vppd at 23 GHz, the
+base-collector junction's peak fell from 0.40 V to 0.21 V forward and the
+first clock's swing rose by a fifth (0.120 to 0.145 V). The divider bench
+then gave vce_max_v 1.216 / 1.291 / 1.134 V at tt / ss_cold / ff_hot.
 
 Flow: clock groups removed the crossing bounds
 ----------------------------------------------
@@ -893,3 +899,21 @@ core's drains a little, and the tune bench gave 21.61 to 24.30 GHz at ff_hot
 and 21.18 to 24.48 GHz at ss_cold. The coupling slip fault (coupling
 capacitors 2.0 um tall) gives 0.368 and 0.422 Vppd at tt, so lo_swing still
 catches it.
+
+Test path: over 40 mW with the logic after the sink mends
+---------------------------------------------------------
+
+The flatter sinks, the converter's restored bias and the doubled reference
+helper raised the test path's settled draw to about 38.3 mW on transistors
+(scratch deck of the divider and converter at tt), or 40.3 mW with the
+2.05 mW of test logic, over the 40 mW budget. The power bench had not shown
+it, because it read the VCC current 6 to 8 ns after ITEST rose, while the
+sinks' gates were still charging (12.05 mA there against 13.88 mA settled).
+
+Fix: stages 5 and 6, clocked at 1.6 GHz and 0.8 GHz, run at 0.2 mA a latch
+in place of 0.4 mA, with their loads doubled to keep the swing, and their
+clock followers at 0.1 mA. The power bench now reads from 19 to 21 ns, 14 ns
+after the test path turns on. At tt it gives 13.88 mA from VCC and 0.48 mA
+from DVDD, 35.3 mW, or 37.3 mW with the logic. The divider bench still
+divides at every corner (ratio 63.996 / 63.992 / 64.002 at tt / ss_cold /
+ff_hot, no divided edge without LO).

@@ -45,7 +45,12 @@ Xin_load_p CKA_P VCC VSS rppd w=1u l=0.6u $ 220 Ohm, 0.35 V swing
 Xin_load_n CKA_N VCC VSS rppd w=1u l=0.6u $ same as Xin_load_p
 Xin_p CKA_N INB_P TAIL_IN VSS npn13G2 Nx=2 $ Nx=2 for 1.6 mA below the fT peak current
 Xin_n CKA_P INB_N TAIL_IN VSS npn13G2 Nx=2 $ same as Xin_p
-Xin_sink TAIL_IN NB VSS VSS sg13_hv_nmos w=640u l=1u ng=64 as=186p ad=186p ps=960u pd=960u $ 1.6 mA, long like the latch sinks so the swing holds at VCC 2.75 V
+* The sink's drain capacitance held TAIL_IN still at 2f0, so the pair drew
+* peaks of twice its current, its collectors fell 0.75 V and the on device
+* saturated at each LO peak (base-collector 0.54 V forward), which once
+* stopped the solver. Xin_rtail keeps that capacitance off the emitters.
+Xin_rtail TAIL_IN TAIL_SINK VSS rppd w=4u l=2u $ about 150 Ohm, 0.24 V at 1.6 mA
+Xin_sink TAIL_SINK NB VSS VSS sg13_hv_nmos w=640u l=1u ng=64 as=186p ad=186p ps=960u pd=960u $ 1.6 mA, long like the latch sinks so the swing holds at VCC 2.75 V
 
 * clock followers, stage 1
 Xf1_p VCC CKA_P CK1_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
@@ -92,22 +97,22 @@ Xs4 M4_P M4_N CK4_N CK4_P S4_P S4_N NB VCC VSS crav_latch rl=2.45u ws=132u ng=12
 * clock followers, stage 5
 Xf5_p VCC M4_P CK5_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
 Xf5_n VCC M4_N CK5_N VSS npn13G2 Nx=1 $ Nx=1, clock input only
-Xf5_sink_p CK5_P NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ 0.2 mA, enough for the next clock pair at its rate
-Xf5_sink_n CK5_N NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ 0.2 mA, enough for the next clock pair at its rate
+Xf5_sink_p CK5_P NB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=30u pd=30u $ 0.1 mA, enough for a clock pair at 1.6 GHz or less
+Xf5_sink_n CK5_N NB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=30u pd=30u $ 0.1 mA, enough for a clock pair at 1.6 GHz or less
 
-* stage 5
-Xm5 S5_N S5_P CK5_P CK5_N M5_P M5_N NB VCC VSS crav_latch rl=2.45u ws=132u ng=12
-Xs5 M5_P M5_N CK5_N CK5_P S5_P S5_N NB VCC VSS crav_latch rl=2.45u ws=132u ng=12
+* stage 5, 0.2 mA a latch
+Xm5 S5_N S5_P CK5_P CK5_N M5_P M5_N NB VCC VSS crav_latch rl=5.3u ws=66u ng=6
+Xs5 M5_P M5_N CK5_N CK5_P S5_P S5_N NB VCC VSS crav_latch rl=5.3u ws=66u ng=6
 
 * clock followers, stage 6
 Xf6_p VCC M5_P CK6_P VSS npn13G2 Nx=1 $ Nx=1, clock input only
 Xf6_n VCC M5_N CK6_N VSS npn13G2 Nx=1 $ Nx=1, clock input only
-Xf6_sink_p CK6_P NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ 0.2 mA, enough for the next clock pair at its rate
-Xf6_sink_n CK6_N NB VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=60u pd=60u $ 0.2 mA, enough for the next clock pair at its rate
+Xf6_sink_p CK6_P NB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=30u pd=30u $ 0.1 mA, enough for a clock pair at 1.6 GHz or less
+Xf6_sink_n CK6_N NB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=30u pd=30u $ 0.1 mA, enough for a clock pair at 1.6 GHz or less
 
-* stage 6, drives the converter
-Xm6 OUT_N OUT_P CK6_P CK6_N M6_P M6_N NB VCC VSS crav_latch rl=2.65u ws=132u ng=12
-Xs6 M6_P M6_N CK6_N CK6_P OUT_P OUT_N NB VCC VSS crav_latch rl=2.65u ws=132u ng=12
+* stage 6, 0.2 mA a latch, drives the converter
+Xm6 OUT_N OUT_P CK6_P CK6_N M6_P M6_N NB VCC VSS crav_latch rl=5.7u ws=66u ng=6
+Xs6 M6_P M6_N CK6_N CK6_P OUT_P OUT_N NB VCC VSS crav_latch rl=5.7u ws=66u ng=6
 
 * wire loads
 Cw_in_p INB_P VSS 3f
