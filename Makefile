@@ -41,7 +41,7 @@ pn: deps $(LAYOUTS)
 	$(RUN) pn --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(VTUNE)"
 
 count: deps rtl $(LAYOUTS)
-	@echo "make count: the whole circuit in test mode at $(CORNER) until DONE, 35 to 50 minutes on one core"
+	@echo "make count: the whole circuit in test mode at $(CORNER) until DONE at about 72 ns, 18 to 30 minutes on one core"
 	$(RUN) top --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(or $(VTUNE),0.6)"
 
 # Outside CI: the shortest benches at the corner crossings, into doc/crossings.rst

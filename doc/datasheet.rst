@@ -10,8 +10,9 @@ mixer. In test mode an npn13G2 divide-by-64, a CML-to-CMOS converter and a
 
 The core (pair, bias mirror, varactors and tank capacitors) is drawn, and
 every oscillator figure here is simulated on its extraction, with the coil
-leads added in the tank model. The buffer, divider and converter are
-schematics with estimated wire loads. Unless another run is named, a figure
+leads added in the tank model. The LO buffer is drawn too, and simulated on
+its extraction with its coil's leads. The divider, converter and detector
+are schematics with estimated wire loads. Unless another run is named, a figure
 comes from the sign-off run of ``.ci/run`` on a clean clone at commit
 e2b08c9 (``signoff run`` on signoff/crav_core.toml and signoff/crav.toml,
 fixed seeds), which ended in SIGNOFF PASS on both.
@@ -313,6 +314,27 @@ drain and 26.5 fF on each secondary pin (the netlist that ``make pn-band``
 simulated), against C1's 6 fF. The picture is drawn by layout/plot_core.py
 from the GDS, turned so that the core's length runs across the page with its
 VSS end on the left.
+
+Drawn buffer
+------------
+
+.. image:: layout_buffer.png
+
+The LO buffer is 12.00 um by 53.4 um and is drawn by layout/crav_buffer.tcl
+with the same helpers as the core (layout/crav_draw.tcl). Its pair is
+interdigitated with end dummies, and its bias leg, the 40 fF coupling
+capacitors (4.4 by 6.0 um), the 20 kOhm gate resistors and the 6.0 um
+centring capacitor sit beside it. The load coil stays outside as a lumped
+coil in crav_buffer_load, with the lead of the LO pins in series. signoff
+run on signoff/crav_buffer.toml checks DRC, LVS, the area and each side's
+drain current with IBUF at 125 uA (2.38 / 2.12 / 2.60 mA at tt / ss_cold /
+ff_hot). Drawn, each gate carries about 15 fF of wiring and each drain about
+18 fF, which took lo_vppd down to 0.64 V at ff_hot with the first layout;
+larger coupling capacitors and a smaller centring capacitor brought it back
+(doc/failures.rst). Every bench of signoff/crav.toml simulates the
+buffer's extraction, except the pn bench, which simulates the extracted core
+with the buffer's schematic, because a script bench is given the extraction
+of one cell only.
 
 Plots
 -----

@@ -122,8 +122,8 @@ Two commands set everything up and run it, from a clone of this repository:
 | `make test` | the tests: pytest, then `signoff run` on signoff/crav_core.toml (the drawn core), signoff/crav_buffer.toml (the drawn LO buffer) and signoff/crav.toml (every bench) |
 
 Each installs the Python packages it needs (numpy, scipy, matplotlib, pytest)
-and builds the counter for Icarus and the core's GDS first, so either works as
-the first command in a fresh clone. `make count` takes 35 to 50 minutes on one
+and builds the counter for Icarus and the GDS of the core and the buffer first, so either works as
+the first command in a fresh clone. `make count` takes 18 to 30 minutes on one
 core and prints the simulated time every 2 ns; `make tune` and `make pn` print
 each bench point as it finishes. CI runs `.ci/run`, which also installs the
 system packages and prints `signoff/pending`.
