@@ -35,7 +35,10 @@ Ramp_ref AMP_REF 0 10meg
 * differential test current into the drains
 Iprobe xdut.d_n xdut.d_p dc 0 ac 1
 
-.options method=gear reltol=1e-4
+* With IREF at zero at ss_cold, the divider's nodes that float while it is off
+* (emitters of npn13G2 at zero current) stopped the operating point. rshunt
+* gives each node 1 TOhm to ground, 1 pA a volt.
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(xdut.d_p) v(xdut.d_n) v(xdut.s_p) v(xdut.s_n) v(xdut.t_p) v(xdut.t_n)
 
 .control
