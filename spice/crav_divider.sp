@@ -49,7 +49,7 @@ Xin_n CKA_P INB_N TAIL_IN VSS npn13G2 Nx=2 $ same as Xin_p
 * peaks of twice its current, its collectors fell 0.75 V and the on device
 * saturated at each LO peak (base-collector 0.54 V forward), which once
 * stopped the solver. Xin_rtail keeps that capacitance off the emitters.
-Xin_rtail TAIL_IN TAIL_SINK VSS rppd w=4u l=2u $ about 150 Ohm, 0.24 V at 1.6 mA
+Xin_rtail TAIL_IN TAIL_SINK VSS rsil w=2u l=40u $ 143 Ohm, 0.23 V at 1.6 mA; an rppd here stopped the operating point of mismatch samples
 Xin_sink TAIL_SINK NB VSS VSS sg13_hv_nmos w=640u l=1u ng=64 as=186p ad=186p ps=960u pd=960u $ 1.6 mA, long like the latch sinks so the swing holds at VCC 2.75 V
 
 * clock followers, stage 1
