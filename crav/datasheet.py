@@ -9,15 +9,19 @@ from pathlib import Path
 from crav import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ["signoff/crav.limits.toml", "signoff/crav.toml", "signoff/crav_core.toml"]
-VIEWS = {"layout": "extracted core", "schematic": "schematic", "model": "model"}
+CONFIGS = ["signoff/crav.limits.toml", "signoff/crav.toml", "signoff/crav_core.toml",
+           "signoff/crav_buffer.toml"]
+VIEWS = {"layout": "drawn layout", "schematic": "schematic", "model": "model"}
 
 # signoff marks a run "schematic" when any block in it is one, so a bench
-# that holds the drawn core is named by the bench rather than by that column.
+# that holds the drawn blocks is named by the bench rather than by that
+# column. The pn bench is given the core's extraction only.
 BENCH_VIEWS = {
-    "vco": "extracted core", "tune": "extracted core", "modes": "extracted core",
-    "pn": "extracted core", "startup": "extracted core", "top": "extracted core",
-    "power": "extracted core", "upper": "extracted core",
+    "vco": "extracted core and buffer", "tune": "extracted core and buffer",
+    "modes": "extracted core and buffer", "startup": "extracted core and buffer",
+    "top": "extracted core and buffer", "power": "extracted core and buffer",
+    "upper": "extracted core and buffer", "detector": "extracted core and buffer",
+    "pn": "extracted core", "core_bias": "extracted core", "buffer_bias": "extracted buffer",
     "divider": "schematic", "logic": "RTL", "flow": "routed netlist",
     "model": "model and extracted core",
 }

@@ -37,7 +37,7 @@ def test_extremes_in_both_orders(tmp_path, first, second):
     (line,) = datasheet.summary(ROWS, datasheet.read_values([path]))
     assert line[2] == "0.77" and line[4] == "0.99"
     assert line[3] == "0.93 / 0.92"
-    assert line[6] == "extracted core"
+    assert line[6] == "extracted core and buffer"
 
 
 def test_a_row_without_corner_is_its_own_typical(tmp_path):
@@ -76,7 +76,7 @@ def test_rows_come_from_the_configurations():
 def test_view_follows_the_bench_then_the_netlist(tmp_path):
     path = write(tmp_path, "divider_vce,tt,1.27,V,schematic\ncore_area,box,1172,um2,layout\n")
     divider, area = datasheet.summary(ROWS, datasheet.read_values([path]))
-    assert divider[6] == "schematic" and area[6] == "extracted core"
+    assert divider[6] == "schematic" and area[6] == "drawn layout"
 
 
 def test_mismatch_samples_give_their_mean(tmp_path):
@@ -127,7 +127,7 @@ def test_readme_block_is_replaced_between_its_markers(tmp_path):
     assert datasheet.main(["--readme", "run X", str(readme), str(path)]) == 0
     text = readme.read_text()
     assert text.startswith("before\n") and text.endswith("after\n") and "stale line" not in text
-    assert "| lo_swing | min 0.6 Vppd | 0.93 | 0.93 |  |  | extracted core | vco |" in text
+    assert "| lo_swing | min 0.6 Vppd | 0.93 | 0.93 |  |  | extracted core and buffer | vco |" in text
 
 
 def test_readme_without_markers_fails(tmp_path):
