@@ -21,16 +21,10 @@ Vfin FIN 0 {fin}
 * TEST_EN high from 0.5 ns, 50 ps edge
 Vtest_en TEST_EN 0 pwl(0 0 0.5n 0 0.55n {vdd})
 
-* ITEST of the 0.3 Vppd drive from a pMOS mirror on VCC, as a tester's source
-* with 0.2 V compliance. The reference takes an ideal 100 uA. The output leaves
-* saturation when ITEST comes within about 0.2 V of VCC, and the divider then
-* runs short of current. With the mirror feeding all three copies, the
-* operating point of a mismatch sample at tt failed, so the other two copies
-* take ideal sources.
-Isource SOURCE_G 0 100u
-Xsource SOURCE_G SOURCE_G VCC_SOURCE VCC_SOURCE sg13_hv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=60u pd=60u
-Vvcc_source VCC_SOURCE 0 {vcc}
-Xsource_low ITEST_LOW SOURCE_G VCC_SOURCE VCC_SOURCE sg13_hv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=60u pd=60u
+* reference currents into ITEST
+* A pMOS mirror on VCC feeding ITEST stopped the operating point of mismatch
+* samples at tt, so the references are ideal.
+Itest_low 0 ITEST_LOW 100u
 Itest_high 0 ITEST_HIGH 100u
 Itest_none 0 ITEST_NONE 100u
 

@@ -342,11 +342,13 @@ the divider and converter netlists with an operating point at ss_cold and a
      - medium
      - The diode and follower pair that sets ITEST runs at half its former
        density, which lowers the pin by about 60 mV. The README's port table
-       gives the pin's level and the compliance its source needs. The
-       divider bench feeds every copy from a pMOS mirror on VCC (40 um by
-       1 um sg13_hv_pmos), which leaves saturation about 0.2 V under VCC.
-     - divider bench (itest_v, and every row through the real source);
-       README port table
+       gives the pin's level and the compliance its source needs. A pMOS
+       mirror on VCC (40 um by 1 um sg13_hv_pmos) feeding the divider
+       bench's copies divided at every corner, but it stopped the operating
+       point of several mismatch samples at tt, so the bench went back to
+       ideal sources. No bench feeds ITEST through a real source yet.
+     - divider bench (itest_v); README port table. The real source is not
+       covered (doc/failures.rst)
    * - V5
      - At ss_cold with DVDD 1.08 V the converter ran at about 73% of its
        bias, because its pMOS diode needed 0.76 V and left the divider's sink

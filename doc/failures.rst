@@ -262,7 +262,7 @@ is ready for it, so the window opens at 28 ns in place of 32. A run at tt and
 VTUNE 0.6 V then took 18 minutes to DONE at 72 ns (code 11, count_error
 0.19), against 30 minutes in the clean-clone run at e2b08c9.
 
-The saturation is mended in the circuit. A 150 Ohm rppd (Xin_rtail) now
+The saturation is mended in the circuit. A 143 Ohm rsil (Xin_rtail) now
 sits between the pair's emitters and the input sink, whose drain
 capacitance had held the emitters still at 2f0. In a deck of the input
 stage and its followers alone at tt, driven with 1.04 Vppd at 23 GHz, the
@@ -917,3 +917,27 @@ after the test path turns on. At tt it gives 13.88 mA from VCC and 0.48 mA
 from DVDD, 35.3 mW, or 37.3 mW with the logic. The divider bench still
 divides at every corner (ratio 63.996 / 63.992 / 64.002 at tt / ss_cold /
 ff_hot, no divided edge without LO).
+
+Divider bench: operating points of mismatch samples
+---------------------------------------------------
+
+In the first clean-clone run after the test-path mends, six of the ten
+divider mismatch samples at tt stopped in the operating point ("timestep
+too small" in the transient operating point, every node NaN), so
+divider_mismatch and no_lo_silent_mismatch had no figure. Each failing deck
+was rerun alone with one change at a time. Sample 2 converged once the pMOS
+ITEST source fed only one of the bench's three divider copies, and sample 1
+converged once the emitter resistor of the input stage was an ideal
+resistor, a wider rppd did not help, and an rsil of the same value did. The
+cause inside the models was not found; ngspice reports that a temperature
+limiting function received NaN in the first iteration of every such run.
+
+Fix, first step: the emitter resistor is an rsil (w 2 um, l 40 um,
+143 Ohm), and the pMOS source feeds the 0.3 Vppd copy, with ideal sources on
+the others. A rerun of the ten samples at tt (signoff sim, commit 25d0cf8)
+then passed nine; sample 10 still stopped. A nodeset of 1.5 V on the input
+stage's emitter nodes mended sample 10 and broke sample 2, while ideal ITEST
+sources let samples 1, 2 and 10 converge with or without it. The bench
+therefore feeds ITEST from ideal sources again, and the real source that
+the review asked for is not in any bench. The second clean-clone run
+started from commit 25d0cf8, before this step.
