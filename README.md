@@ -55,17 +55,25 @@ count.
 
 ## Results
 
-The latest sign-off run is that of `.ci/run` on a clean clone at commit
-e2b08c9 (`signoff run` on signoff/crav_core.toml and signoff/crav.toml,
-fixed seeds). Both configurations ended in SIGNOFF PASS, with every row met
-at tt, ss_cold and ff_hot and the planted faults caught. The stretch row
-pn_typical is missed (-103.4 against -106 dBc/Hz at tt) and is listed in
-`signoff/pending` with the later work that is not built.
+The design is not signed off at its current commit. The amplitude detector,
+the drawn LO buffer and the test-path mends came in after the last passing
+sign-off run, and no `.ci/run` of the current commit has ended yet. The
+latest clean-clone run, at commit 25d0cf8, had the divider bench's ITEST fed
+from a pMOS mirror, which stopped the operating point of a mismatch sample;
+the bench now uses ideal references, and all ten samples passed their
+operating points in `signoff sim` (doc/failures.rst). signoff/crav_core.toml
+and signoff/crav_buffer.toml ended in SIGNOFF PASS in that run.
 
-The core is drawn, and each bench that holds it simulates its extraction
-(capacitance only) with the coil leads in the tank model. The buffer,
-divider and converter are schematics with estimated wire loads. The View
-column says what a figure rests on. Where a bench runs both VTUNE ends,
+The table below is still that of the last passing run, `.ci/run` on a clean
+clone at commit e2b08c9, before these changes, in which both configurations
+then present ended in SIGNOFF PASS. The stretch row pn_typical was missed
+(-103.4 against -106 dBc/Hz at tt) and is listed in `signoff/pending`.
+
+The core and the LO buffer are drawn, and each bench that holds them
+simulates their extraction (capacitance only) with the coil leads in the
+tank and load models; the pn bench holds the core's extraction with the
+buffer's schematic. The divider, converter and detector are schematics with
+estimated wire loads. The View column says what a figure rests on. Where a bench runs both VTUNE ends,
 the cell gives VTUNE 0.1 V first. doc/datasheet.rst gives every row with
 its minimum, typical and maximum, and the plots.
 
@@ -107,9 +115,10 @@ From the values.csv files of the sign-off run of .ci/run at commit e2b08c9.
 | core_tail | min 2.4, max 3.5 mA | 2.679 | 3.069 | 2.679 | 3.193 | extracted core | core_bias |
 <!-- rows end -->
 
-The whole `.ci/run` took 66 minutes (3975 s) on 8 cores and 424
-CPU-minutes, against an aim of 30 minutes. Most of it is the seven top
-runs, of 30 to 40 minutes each. The crossings of the corners are in
+The whole `.ci/run` at e2b08c9 took 66 minutes (3975 s) on 8 cores and 424
+CPU-minutes, against an aim of 30 minutes. The top bench has since been cut
+from about 30 to about 18 to 32 minutes a run (doc/failures.rst), and a
+whole run of the current design has not been timed. The crossings of the corners are in
 doc/crossings.rst (`make crossings`, with every figure met).
 
 ## Running it
