@@ -57,12 +57,13 @@ count.
 
 The design is not signed off at its current commit. The amplitude detector,
 the drawn LO buffer and the test-path mends came in after the last passing
-sign-off run, and no `.ci/run` of the current commit has ended yet. The
-latest clean-clone run, at commit 25d0cf8, had the divider bench's ITEST fed
-from a pMOS mirror, which stopped the operating point of a mismatch sample;
-the bench now uses ideal references, and all ten samples passed their
-operating points in `signoff sim` (doc/failures.rst). signoff/crav_core.toml
-and signoff/crav_buffer.toml ended in SIGNOFF PASS in that run.
+sign-off run, and no `.ci/run` of the current commit has been made. A
+clean-clone run was started at commit 25d0cf8, where the divider bench fed
+ITEST from a pMOS mirror; `signoff sim` of that bench's ten mismatch samples
+at the same commit stopped in one sample's operating point. The bench now
+uses ideal references. With them all ten samples ran, divider_mismatch is
+met (63.992 to 63.996) and no_lo_silent_mismatch is missed in 2 of 10
+samples, which `signoff/pending` lists (doc/failures.rst).
 
 The table below is still that of the last passing run, `.ci/run` on a clean
 clone at commit e2b08c9, before these changes, in which both configurations
