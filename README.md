@@ -63,7 +63,9 @@ ITEST from a pMOS mirror; `signoff sim` of that bench's ten mismatch samples
 at the same commit stopped in one sample's operating point. The bench now
 uses ideal references. With them all ten samples ran, divider_mismatch is
 met (63.992 to 63.996) and no_lo_silent_mismatch is missed in 2 of 10
-samples, which `signoff/pending` lists (doc/failures.rst).
+samples. In the top runs of that clean-clone run, detector_accuracy is
+missed at ff_hot and VTUNE 0.1 V (12.2% against 10%). `signoff/pending`
+lists both (doc/failures.rst).
 
 The table below is still that of the last passing run, `.ci/run` on a clean
 clone at commit e2b08c9, before these changes, in which both configurations
