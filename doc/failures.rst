@@ -941,3 +941,13 @@ sources let samples 1, 2 and 10 converge with or without it. The bench
 therefore feeds ITEST from ideal sources again, and the real source that
 the review asked for is not in any bench. The second clean-clone run
 started from commit 25d0cf8, before this step.
+
+Detector: accuracy at ff_hot with the drawn buffer
+--------------------------------------------------
+
+G = 4.38 was fitted on top-bench LO waveforms made with the buffer's
+schematic. In the clean-clone run at 25d0cf8, with the buffer drawn and its
+coupling capacitors at about 40 fF, the top bench at ff_hot and VTUNE 0.1 V
+read G x (AMP_OUT - AMP_REF) 12.2% away from the LO's max - min, against
+10%; tt gave 1.3 and 6.4% and ss_cold 4.2 and 0.4% at VTUNE 0.1 and 1.1 V.
+G has not been refitted, and detector_accuracy is listed in signoff/pending.
