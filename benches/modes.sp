@@ -26,11 +26,7 @@ Rmix_n MIX_N 0 1k
 Cpar_n MIX_N 0 40f
 Cclk DIV_CLK 0 5f
 
-* detector pins, a few fF and a DC voltmeter each
-Camp_out AMP_OUT 0 3f
-Ramp_out AMP_OUT 0 10meg
-Camp_ref AMP_REF 0 3f
-Ramp_ref AMP_REF 0 10meg
+.include $ROOT/benches/detector_pins.inc
 
 * differential test current into the drains
 Iprobe xdut.d_n xdut.d_p dc 0 ac 1

@@ -53,11 +53,7 @@ Rwsel0 WSEL0 0 1k
 Rsclk SCLK 0 1k
 Csdo SDO 0 2f
 
-* detector pins, a few fF and a DC voltmeter each
-Camp_out AMP_OUT 0 3f
-Ramp_out AMP_OUT 0 10meg
-Camp_ref AMP_REF 0 3f
-Ramp_ref AMP_REF 0 10meg
+.include $ROOT/benches/detector_pins.inc
 
 .options method=gear reltol=1e-4
 

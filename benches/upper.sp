@@ -30,11 +30,7 @@ Rmix_n MIX_N 0 1k
 Cpar_n MIX_N 0 40f
 Cclk DIV_CLK 0 5f
 
-* detector pins, a few fF and a DC voltmeter each
-Camp_out AMP_OUT 0 3f
-Ramp_out AMP_OUT 0 10meg
-Camp_ref AMP_REF 0 3f
-Ramp_ref AMP_REF 0 10meg
+.include $ROOT/benches/detector_pins.inc
 
 .options method=gear reltol=1e-4
 .save v(xdut.d_p) v(xdut.d_n)

@@ -1,4 +1,4 @@
-* crav_detector: LO amplitude detector with a replica, on DVDD while TEST_EN is high
+* crav_detector: LO amplitude detector with a replica, on while TEST_EN is high
 .subckt crav_detector LO_P LO_N AMP_OUT AMP_REF TEST_EN VDD DVDD VCC VSS
 
 * enable
