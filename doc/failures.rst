@@ -951,3 +951,14 @@ coupling capacitors at about 40 fF, the top bench at ff_hot and VTUNE 0.1 V
 read G x (AMP_OUT - AMP_REF) 12.2% away from the LO's max - min, against
 10%; tt gave 1.3 and 6.4% and ss_cold 4.2 and 0.4% at VTUNE 0.1 and 1.1 V.
 G has not been refitted, and detector_accuracy is listed in signoff/pending.
+
+Modes bench: operating point with IREF at zero at ss_cold
+---------------------------------------------------------
+
+In the clean-clone run at cb46a2a, three of the modes bench's passive
+points at ss_cold (IREF at zero, test path off) stopped in the operating
+point, every node NaN, after the test-path mends. The same deck converged
+without the divider, and with it once every node had 1 TOhm to ground. The
+bench now sets rshunt=1e12 (1 pA a volt). A signoff sim at ss_cold then gave
+no error, bracket 10.76%, z3_ratio 0.418 and growth_ratio -4.77 (extracted
+core and buffer).
