@@ -141,7 +141,7 @@ class CravOscillator:
     vtune_resistance = 50.0
     tuned = True
     tail = True
-    blocks = ["crav_tank", "crav_buffer", "crav_buffer_load", "crav_latch", "crav_c2c", "crav_divider", "crav"]
+    blocks = ["crav_tank", "crav_buffer", "crav_buffer_load", "crav_detector", "crav_latch", "crav_c2c", "crav_divider", "crav"]
 
     def __init__(self, corner):
         self.corner = corner

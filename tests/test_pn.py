@@ -294,3 +294,17 @@ def test_parts_at_the_close_offset():
     assert pn.parts_at(1e5, h, white, flicker, 1e-24, 5e9, 8e-19, 1e9, None)[3] == -math.inf
     with pytest.raises(pn.EstimateError):
         pn.parts_at(1e5, h, white, -flicker, 1e-24, 5e9, 8e-19, 1e9, 1e-15)
+
+
+def test_oscillator_defines_every_block_of_the_top_level(tmp_path):
+    """crav.sp's instances of our own blocks all have a .subckt in the deck (the core comes from signoff)."""
+    corner = pn.Corner("header.spice", "cells.spice", 1.2, 2.5, 27.0, tmp_path)
+    includes = pn.CravOscillator(corner).includes
+    defined = {"crav_core"}
+    for line in includes.splitlines():
+        path = Path(line.split()[1])
+        if path.name.endswith(".sp"):
+            defined |= {l.split()[1].lower() for l in path.read_text().splitlines() if l.lower().startswith(".subckt")}
+    top = (spice.ROOT / "spice" / "crav.sp").read_text().splitlines()
+    used = {l.split()[-1].lower() for l in top if l[:1] in ("X", "x") and "=" not in l}
+    assert used and used <= defined, sorted(used - defined)
