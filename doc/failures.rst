@@ -962,3 +962,16 @@ without the divider, and with it once every node had 1 TOhm to ground. The
 bench now sets rshunt=1e12 (1 pA a volt). A signoff sim at ss_cold then gave
 no error, bracket 10.76%, z3_ratio 0.418 and growth_ratio -4.77 (extracted
 core and buffer).
+
+pn and model benches: the detector missing from their decks
+-------------------------------------------------------------
+
+The pn and model benches build their own decks in crav/pn.py, which list
+the blocks to include by name. The detector was added to crav.sp but not
+to that list, so in the CI run at f6b2522 every pn and model run stopped
+with "unknown subckt crav_detector". model_coverage_high then had no
+figure, and the tank_coil_key fault could catch nothing. The list now
+includes crav_detector, and tests/test_pn.py checks that every block that
+crav.sp instantiates is defined in the deck. A signoff sim of the model
+bench at tt then gave model_agreement 0.213%, coverage 21.46 to 24.66 GHz
+(model against extracted core, buffer from its schematic).
