@@ -217,10 +217,12 @@ LO's peaks. A replica of the same two followers has its bases on VDD, which
 is the LO's DC level through the load coil, so AMP_REF carries the same drop
 without the signal and without loading the LO. The LO swing is then
 
-    LO Vppd = G x (AMP_OUT - AMP_REF), with G = 4.38.
+    LO Vppd = G x (AMP_OUT - AMP_REF), with G = 4.51.
 
-G is the one figure the decks use (benches/detector_gain.inc), and it was
-fitted on the top bench's LO at the three corners and both VTUNE ends. The
+G is the one figure the decks use (benches/detector_gain.inc). It was
+fitted on the top bench's six runs at the three corners and both VTUNE ends
+with the extracted core and buffer, so that the largest and smallest ratio
+of LO Vppd to AMP_OUT - AMP_REF lie equally far from it. The
 followers are bipolar because their output then follows the base one for
 one, while a thick-oxide nMOS follower gave about 0.7 of its input through
 the body effect, and that share moved with the corner. The replica's sink is
@@ -251,10 +253,21 @@ counting window opens.
 The detector_accuracy row compares G x (AMP_OUT - AMP_REF), averaged over
 the top bench's counting window, with the LO's max - min differential
 swing at LO_P and LO_N over the same window. With IREF off the detector
-reads 0.036 to 0.060 Vppd (detector_dead row, at most 0.1 Vppd). In top
-bench runs cut at 30 ns and read from 20 to 30 ns, the error was at most
-7.1% (ss_cold and ff_hot at VTUNE 0.1 V) and 3.2% to 4.3% at tt, against
-10%.
+reads about 0.04 to 0.06 Vppd (detector_dead row, at most 0.1 Vppd). The
+ratio of LO Vppd to AMP_OUT - AMP_REF in the top runs of the clean-clone
+CI run at commit 25d0cf8 and a signoff sim at ff_hot and VTUNE 1.1 V at
+952552a (same circuit, extracted core and buffer) ran from 4.12 (tt, VTUNE 1.1 V) to 4.99 (ff_hot,
+VTUNE 0.1 V), so with G = 4.51 the worst error is 9.6% against 10%, at those
+two points. The margin is thin, and most of the spread is not temperature.
+The followers see single-ended peaks, and the LO carries a common-mode second
+harmonic that lifts each side's peaks more at some corners and VTUNE ends
+than at others. In 8 ns runs of the same decks started by a kick and read
+from 5 to 8 ns (scratch runs, not in the repository), a side's peak above its
+mean over a quarter of the differential swing ran from 1.09 to 1.27, while
+its own peak-to-peak over half the differential swing stayed within 1.03 to
+1.05. A peak-to-peak detector (a clamp and a follower on each side) would
+therefore track the LO far better, but its coupling capacitor and clamp
+would load each LO side with more than the 5 fF that the detector may add.
 
 The Verilog-A model has no AMP_OUT or AMP_REF pins. A model user can take
 the reading as the model's LO Vppd divided by G, and the model's ports were
