@@ -79,8 +79,8 @@ build/make/pn_band_%/spec/values.csv:
 	$(MAKE) pn-band CORNER=$*
 
 datasheet: deps $(LAYOUTS) $(DATASHEET_INPUTS)
-	$(PYTHON) -m crav.datasheet "$(RUN_NAME)" doc/rows.rst $(RUN_FOLDER)/values.csv build/signoff/crav_core/spec/values.csv
-	$(PYTHON) -m crav.datasheet --readme "$(RUN_NAME)" README.md $(RUN_FOLDER)/values.csv build/signoff/crav_core/spec/values.csv
+	$(PYTHON) -m crav.datasheet "$(RUN_NAME)" doc/rows.rst $(RUN_FOLDER)/values.csv build/signoff/crav_core/spec/values.csv build/signoff/crav_buffer/spec/values.csv
+	$(PYTHON) -m crav.datasheet --readme "$(RUN_NAME)" README.md $(RUN_FOLDER)/values.csv build/signoff/crav_core/spec/values.csv build/signoff/crav_buffer/spec/values.csv
 	$(PYTHON) -m crav.plot tune $(RUN_FOLDER) doc/tune.png
 	$(PYTHON) -m crav.plot pn $(RUN_FOLDER) doc/pn_parts.png
 	$(PYTHON) -m crav.plot startup $(RUN_FOLDER) doc/startup.png
