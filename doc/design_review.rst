@@ -342,13 +342,17 @@ the divider and converter netlists with an operating point at ss_cold and a
      - medium
      - The diode and follower pair that sets ITEST runs at half its former
        density, which lowers the pin by about 60 mV. The README's port table
-       gives the pin's level and the compliance its source needs. A pMOS
-       mirror on VCC (40 um by 1 um sg13_hv_pmos) feeding the divider
-       bench's copies divided at every corner, but it stopped the operating
-       point of several mismatch samples at tt, so the bench went back to
-       ideal sources. No bench feeds ITEST through a real source yet.
-     - divider bench (itest_v); README port table. The real source is not
-       covered (doc/failures.rst)
+       gives the pin's level and the compliance its source needs. The itest
+       bench feeds the pin from a pMOS mirror on VCC (two 40 um by 1 um
+       sg13_hv_pmos, ideal 100 uA reference) while one divider and
+       converter divide a 0.3 Vppd LO, and reads VCC - V(ITEST) and the
+       current reaching the pin from 16 to 24 ns. It has no mismatch
+       samples, because the same mirror in the divider bench stopped the
+       operating point of several samples at tt (doc/failures.rst). At
+       ss_cold, with VCC at 2.25 V, the mirror keeps 0.32 V of headroom and
+       delivers 97.1 uA. The divider bench keeps ideal sources.
+     - itest_headroom and itest_current (itest bench, every corner);
+       divider bench (itest_v); README port table
    * - V5
      - At ss_cold with DVDD 1.08 V the converter ran at about 73% of its
        bias, because its pMOS diode needed 0.76 V and left the divider's sink

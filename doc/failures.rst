@@ -962,3 +962,46 @@ without the divider, and with it once every node had 1 TOhm to ground. The
 bench now sets rshunt=1e12 (1 pA a volt). A signoff sim at ss_cold then gave
 no error, bracket 10.76%, z3_ratio 0.418 and growth_ratio -4.77 (extracted
 core and buffer).
+
+Divider bench: one DIV_CLK edge without LO in two mismatch samples
+------------------------------------------------------------------
+
+With the LO held at its DC level, samples 8 and 9 of the ten at tt gave one
+rising DIV_CLK edge in the counting window (``signoff sim`` of the divider
+bench at 952552a, same circuit as e29e166). The edges came at 12.8 and
+13.1 ns. We reran both samples with the no-LO copy's nodes saved. Every
+latch of the divider had resolved by 5 ns and none moved afterwards, the
+input stage stayed steered (0.19 and 0.16 V), and the divider's output sat
+at -0.33 V. The edge came from the converter.
+
+Cause. The converter is AC-coupled, so with no divided clock its gates are
+at zero difference once the coupling has settled, and its idle level is set
+by the pair's and mirror's own offsets. At tt that idle AMP level is about
+0.60 V against an inverter threshold near 0.58 V, so DIV_CLK idles high by a
+small margin. While the converter's bias charged, the divider's output step
+put -70 to -80 mV on the gates and DIV_CLK fell at 6.3 ns. The step decayed
+with VB2, AMP crept back up to 0.60 V, and in these two samples it crossed
+the threshold after 11 ns.
+
+Fix. The gate resistor of GATE_P now hangs from a tap 54 mV under VB2
+(Xbias_offset, 270 Ohm of the former 2 kOhm shift resistor at 200 uA), so
+with no divided clock the pair is steered and DIV_CLK is held low. In the
+rerun of sample 8 AMP settled at 0.33 V and DIV_CLK fell once at 6.2 ns and
+stayed low. The divided clock puts about 0.25 V on each gate, so the offset
+only moves its crossings. The new resistor shifts the mismatch draws of the
+devices after it, so the samples below are not the same draws as before.
+
+==========================  =========================  =========================
+Divider bench at tt         952552a (before)           feef993 (after)
+==========================  =========================  =========================
+vce_max_v, nominal          1.213 V                    1.213 V
+ratio, nominal              63.994                     63.994
+no_lo_edges, nominal        0                          0
+vce_max_v, 10 samples       1.205 to 1.233 V           1.206 to 1.238 V
+ratio, 10 samples           63.992 to 63.996           63.993 to 63.997
+no_lo_edges, 10 samples     0 or 1 (samples 8 and 9)   0 in every sample
+==========================  =========================  =========================
+
+At the other corners, after the fix, the divider bench gave vce_max_v
+1.302 V, ratio 63.992 and no edge without LO at ss_cold, and 1.129 V,
+64.002 and no edge at ff_hot.

@@ -33,7 +33,7 @@ production tester can read it.
 | VSS | ground | | common ground |
 | VTUNE | input | 0.1 to 1.1 V | varactor control, driven through 50 Ohm in every testbench |
 | IREF | input | 1 mA | reference sunk by a degenerated diode-connected nMOS, mirrored to the tail and to the buffer's own bias leg |
-| ITEST | input | 100 uA at 1.55 to 1.95 V | reference of the divider and converter, whose mirrors are off while TEST_EN is low. The pin sits two diode drops above VSS (1.56 V at ff_hot, 1.76 V at tt, 1.94 V at ss_cold with TEST_EN high or low, and briefly up to 2.1 V at ss_cold while the divider starts), so its source must hold 100 uA up to VCC - 0.3 V |
+| ITEST | input | 100 uA at 1.55 to 1.95 V | reference of the divider and converter, whose mirrors are off while TEST_EN is low. The pin sits two diode drops above VSS (1.56 V at ff_hot, 1.76 V at tt, 1.94 V at ss_cold with TEST_EN high or low, and briefly up to 2.1 V at ss_cold while the divider starts), so its source must hold 100 uA up to VCC - 0.3 V. A pMOS mirror on VCC (the itest bench) delivers 97 uA at ss_cold with VCC 2.25 V, 0.32 V above the pin |
 | LO_P, LO_N | output | | buffer drains, into the mixer |
 | TEST_EN | input | DVDD CMOS | powers the test path; while it is low the counter idles with DONE low |
 | REF_CLK | input | 250 MHz | window time base |
