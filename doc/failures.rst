@@ -983,13 +983,14 @@ put -70 to -80 mV on the gates and DIV_CLK fell at 6.3 ns. The step decayed
 with VB2, AMP crept back up to 0.60 V, and in these two samples it crossed
 the threshold after 11 ns.
 
-Fix. The gate resistor of GATE_P now hangs from a tap 54 mV under VB2
+Fix. The gate resistor of GATE_P now hangs from a tap 52 mV under VB2
 (Xbias_offset, 270 Ohm of the former 2 kOhm shift resistor at 200 uA), so
-with no divided clock the pair is steered and DIV_CLK is held low. In the
-rerun of sample 8 AMP settled at 0.33 V and DIV_CLK fell once at 6.2 ns and
-stayed low. The divided clock puts about 0.25 V on each gate, so the offset
-only moves its crossings. The new resistor shifts the mismatch draws of the
-devices after it, so the samples below are not the same draws as before.
+with no divided clock the pair is steered and DIV_CLK is held low. In sample
+8 after the fix AMP settled at 0.33 V and DIV_CLK fell once at 6.2 ns and
+stayed low. The divider's output swings 0.33 V either way, several times the
+offset, so the offset only moves the crossings of the divided clock. The new
+resistor shifts the mismatch draws of the devices after it, so the samples
+after the fix are not the same draws as before.
 
 ==========================  =========================  =========================
 Divider bench at tt         952552a (before)           feef993 (after)
@@ -1005,3 +1006,5 @@ no_lo_edges, 10 samples     0 or 1 (samples 8 and 9)   0 in every sample
 At the other corners, after the fix, the divider bench gave vce_max_v
 1.302 V, ratio 63.992 and no edge without LO at ss_cold, and 1.129 V,
 64.002 and no edge at ff_hot.
+A second draw of ten samples (``--seed 2``) also gave no edge without LO,
+with ratios from 63.991 to 63.998 and vce_max_v from 1.211 to 1.231 V.

@@ -10,7 +10,7 @@ Xbias_out VB2 NBIAS_C2C DVDD DVDD sg13_lv_pmos w=48u l=0.5u ng=12 as=9.1p ad=9.1
 * the stack fits 1.08 V. The diode's drain sits 0.2 V under its gate, at the
 * tail's drain level, because a mirror this close to threshold loses a fifth of
 * its current between 0.45 and 0.25 V of drain.
-Xbias_offset VB2 VB2_LOW VSS rppd w=1u l=0.8u $ 270 Ohm, 54 mV at 200 uA
+Xbias_offset VB2 VB2_LOW VSS rppd w=1u l=0.8u $ 270 Ohm, 52 mV at tt
 Xbias_shift VB2_LOW VB1 VSS rppd w=1u l=6.45u $ with Xbias_offset 2 kOhm
 Xbias_drop VB1 VB1_D VSS rppd w=1u l=4.5u $ 1.2 kOhm
 Xbias_diode VB1_D VB1 VSS VSS sg13_lv_nmos w=32u l=1u ng=4 as=6.1p ad=6.1p ps=48u pd=48u $ same density as the tail
@@ -19,11 +19,11 @@ Xbias_dec VB2 VSS cap_cmim w=6u l=6u $ about 50 fF
 * input coupling, 0.6 ns with the gate resistors
 Xcouple_p IN_P GATE_P cap_cmim w=6u l=6u $ about 50 fF, five times the gate capacitance
 Xcouple_n IN_N GATE_N cap_cmim w=6u l=6u $ same as Xcouple_p
-* GATE_P is biased 54 mV under GATE_N. With no divided clock the coupling
+* GATE_P is biased 52 mV under GATE_N. With no divided clock the coupling
 * leaves the gates at zero difference, where the idle output sat 20 mV from
 * the inverter threshold and rose once, late, as the bias settled. The offset
-* holds DIV_CLK low instead. The divider's 0.25 V at the gates only moves its
-* crossings by a few ps.
+* holds DIV_CLK low instead. The divider's output swings 0.33 V either way,
+* several times the offset, so the offset only moves its crossings.
 Xgate_p VB2_LOW GATE_P VSS rhigh w=0.5u l=4.5u $ 12.5 kOhm, so the gates follow VB2 within a few ns of TEST_EN
 Xgate_n VB2 GATE_N VSS rhigh w=0.5u l=4.5u $ same as Xgate_p
 
