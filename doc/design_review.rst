@@ -301,6 +301,10 @@ the divider and converter netlists with an operating point at ss_cold and a
        copy with its inputs held at 1.2 V through 50 Ohm and counts its
        DIV_CLK edges from 11 ns on. The count is printed only when that
        copy's input stage is biased and steered, so a dead copy cannot pass.
+       The converter also has an input offset (Xbias_offset, 52 mV at tt),
+       because with the divider stopped its AC-coupled gates settle to zero
+       difference and its own offsets let DIV_CLK give one late edge in two
+       of ten mismatch samples.
      - no_lo_silent row (divider bench, every corner) and
        no_lo_silent_mismatch (10 samples); divider_mismatch at 0.3 Vppd;
        tests/test_crossings.py
