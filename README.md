@@ -39,7 +39,7 @@ production tester can read it.
 | REF_CLK | input | 250 MHz | window time base |
 | RST_N, START, WSEL[3:0] | input | DVDD CMOS | reset, start of a measurement, window of 8 x 2^WSEL cycles (WSEL 9 to 15 give 4096) |
 | DONE, COUNT[15:0] | output | DVDD CMOS | count ready, parallel count |
-| AMP_OUT, AMP_REF | output | DC, about 0.5 V | LO amplitude detector and its replica, on while TEST_EN is high; G x (AMP_OUT - AMP_REF) is the LO in Vppd, with the gain G of doc/datasheet.rst. Read with a DC voltmeter of 10 MOhm or more |
+| AMP_OUT, AMP_REF | output | DC, 0.3 to 0.9 V | LO amplitude detector and its replica, on while TEST_EN is high; G x (AMP_OUT - AMP_REF) is the LO in Vppd, with the gain G of doc/datasheet.rst. Read with a DC voltmeter of 10 MOhm or more |
 | SCLK | input | DVDD CMOS, high and low for at least 20 ns each | serial clock, sampled on REF_CLK |
 | SDO | output | DVDD CMOS | serial count, MSB first |
 
