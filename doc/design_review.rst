@@ -324,8 +324,10 @@ the divider and converter netlists with an operating point at ss_cold and a
        loads of stages 3 to 5 are 8% smaller. Note that the sink gates now
        take longer to charge. Settled at tt, the test path draws 15.07 mA
        from VCC and 0.50 mA from DVDD (about 38.3 mW, 0.8 mW more than
-       before), while the power bench, which reads 6 to 8 ns after ITEST
-       rises, gives 32.5 mW.
+       before). The power bench now reads from 19 to 21 ns, once the
+       sinks have settled, and gave test_path_mw 35.2 mW at tt in the
+       clean-clone run at 25d0cf8. make crossings at 87874f7 gave vce_max_v
+       1.355 V at ss_cold_vcc_high, 0.145 V under the limit.
      - divider_vce at every corner; make crossings (ss_cold_vcc_high);
        sink currents from a transient of one divider at ss_cold
    * - V3
