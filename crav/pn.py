@@ -173,7 +173,7 @@ Cmixer_n LO_N MIXER_N 1p
 Rmixer_n MIXER_N 0 1k
 Cmixer_in_n MIXER_N 0 40f
 .temp {self.corner.temp}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 """
 
     def passive(self, vtune):

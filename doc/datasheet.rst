@@ -256,8 +256,11 @@ swing at LO_P and LO_N over the same window. With IREF off the detector
 reads about 0.04 to 0.06 Vppd (detector_dead row, at most 0.1 Vppd). The
 ratio of LO Vppd to AMP_OUT - AMP_REF in the top runs of the clean-clone
 CI run at commit 25d0cf8 and a signoff sim at ff_hot and VTUNE 1.1 V at
-952552a (same circuit, extracted core and buffer) ran from 4.12 (tt, VTUNE 1.1 V) to 4.99 (ff_hot,
-VTUNE 0.1 V), so with G = 4.51 the worst error is 9.6% against 10%, at those
+952552a (extracted core and buffer) ran from 4.12 (tt, VTUNE 1.1 V) to 4.99
+(ff_hot, VTUNE 0.1 V), and G = 4.51 puts both ends 9.6% from it. The
+clean-clone CI run at 59d0396 then gave errors of 1.6 and 9.6% at tt, 6.9
+and 3.5% at ss_cold and 9.6 and 5.8% at ff_hot (VTUNE 0.1 and 1.1 V), so
+the worst is 9.6% against 10%, at those
 two points. The margin is thin, and most of the spread is not temperature.
 The followers see single-ended peaks, and the LO carries a common-mode second
 harmonic that lifts each side's peaks more at some corners and VTUNE ends

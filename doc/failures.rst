@@ -1030,3 +1030,19 @@ At the other corners, after the fix, the divider bench gave vce_max_v
 64.002 and no edge at ff_hot.
 A second draw of ten samples (``--seed 2``) also gave no edge without LO,
 with ratios from 63.991 to 63.998 and vce_max_v from 1.211 to 1.231 V.
+
+Operating points at ss_cold with the converter's offset
+-------------------------------------------------------
+
+In the clean-clone CI run at 59d0396, the first with the converter's input
+offset, the pn bench, the model bench and the detector's dead-LO bench
+stopped in the operating point at ss_cold ("timestep too small", every node
+NaN after a temperature limiting function received NaN), all with the test
+path off. The same dead-LO deck converged with the converter as before the
+offset, and with the offset and rshunt=1e12 (scratch reruns of the run
+folder). The cause inside the models was not found, as for the modes bench.
+The detector bench and the decks of crav/pn.py now set rshunt=1e12, 1 pA a
+volt from every node to ground. A signoff sim of the detector bench at
+ss_cold then gave dead_vppd 0.0368. Signoff sims of the model and pn benches at
+ss_cold went past the runs that had stopped (core_0.100 and search_low) and
+had not ended when this note was written.

@@ -55,22 +55,28 @@ count.
 
 ## Results
 
-The design is not signed off at its current commit. The amplitude detector,
-the drawn LO buffer and the test-path mends came in after the last passing
-sign-off run, and no `.ci/run` of the current commit has been made. A
-clean-clone run was started at commit 25d0cf8, where the divider bench fed
-ITEST from a pMOS mirror; `signoff sim` of that bench's ten mismatch samples
-at the same commit stopped in one sample's operating point. The bench now
-uses ideal references. With them all ten samples ran, divider_mismatch is
-met (63.992 to 63.996) and no_lo_silent_mismatch is missed in 2 of 10
-samples. In the top runs of that clean-clone run, detector_accuracy is
-missed at ff_hot and VTUNE 0.1 V (12.2% against 10%). `signoff/pending`
-lists both (doc/failures.rst).
+The latest run is `.ci/run` on a clean clone at commit 59d0396. crav_core
+and crav_buffer ended in SIGNOFF PASS, and crav in SIGNOFF FAIL. It took
+56.8 minutes of wall time and 408 CPU-minutes on 8 cores, against an aim of
+30 minutes. At ss_cold the operating point of three benches stopped
+("timestep too small", every node NaN): the pn and model benches and the
+detector's dead-LO bench, all with the test path off. So phase_noise,
+model_agreement, model_coverage_low, model_coverage_high and detector_dead
+have no ss_cold figure in that run and are left out of the table below,
+and the faults tank_coil_key and detector_replica_sink, whose rows had
+failed without them, could catch nothing. Every other row was met at every
+corner. The stop came with the converter's new input offset. The detector bench and
+the pn and model decks now give every node 1 TOhm to ground (rshunt), as the
+modes bench already did, and `signoff sim` at ss_cold after that change gave
+detector_dead 0.037 Vppd, and the model and pn benches went past the runs
+that had stopped (doc/failures.rst). No `.ci/run` of that change has been made.
 
-The table below is still that of the last passing run, `.ci/run` on a clean
-clone at commit e2b08c9, before these changes, in which both configurations
-then present ended in SIGNOFF PASS. The stretch row pn_typical was missed
-(-103.4 against -106 dBc/Hz at tt) and is listed in `signoff/pending`.
+At tt and ff_hot the same run gave phase_noise -104.6 and -102.8 dBc/Hz,
+model_agreement 0.21 and 0.16%, model coverage 21.46 to 24.66 GHz and 21.66
+to 24.30 GHz, and detector_dead 0.048 and 0.061 Vppd. The stretch row
+pn_typical is missed (-104.6 against -106 dBc/Hz at tt) and is listed in
+`signoff/pending`. detector_accuracy is met with little margin, 9.6% against
+10% at tt with VTUNE 1.1 V and at ff_hot with VTUNE 0.1 V.
 
 The core and the LO buffer are drawn, and each bench that holds them
 simulates their extraction (capacitance only) with the coil leads in the
@@ -81,41 +87,45 @@ the cell gives VTUNE 0.1 V first. doc/datasheet.rst gives every row with
 its minimum, typical and maximum, and the plots.
 
 <!-- rows: written by python3 -m crav.datasheet --readme, do not edit -->
-From the values.csv files of the sign-off run of .ci/run at commit e2b08c9.
+From the values.csv files of the sign-off run of .ci/run at commit 59d0396.
 
 | Row | Limit | Worst | tt | ss_cold | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|---|
-| coverage_low | max 22.5 GHz | 21.71 | 21.51 | 21.28 | 21.71 | extracted core | tune |
-| coverage_high | min 23.5 GHz | 24.46 | 24.81 | 24.63 | 24.46 | extracted core | tune |
-| phase_noise | max -100 dBc/Hz | -101.6 | -103.4 | -104.8 | -101.6 | extracted core | pn |
-| modes_bracket | min 0 % | 6.825 | 7.586 | 8.367 | 6.825 | extracted core | modes |
-| startup | max 15 ns | 2.627 |  | 2.627 |  | extracted core | startup |
-| count | max 1 counts | 0.6394 | 0.2483, 0.5902 | 0.6394, 0.3173 | 0.1468, 0.2363 | extracted core | top |
-| power_core | max 14 mW | 11.02 | 11.02 |  |  | extracted core | power |
-| power_test | max 40 mW | 36.79 | 36.79 |  |  | extracted core | power |
-| divider_vce | max 1.5 V | 1.33 | 1.272 | 1.33 | 1.181 | schematic | divider |
-| model_agreement | max 1 % | 0.1877 | 0.1877 | 0.1179 | 0.1474 | model and extracted core | model |
-| function_typ | max 1 counts | 0.1994 | 0.1994 |  |  | extracted core | top |
-| lo_swing | min 0.6 V | 0.6974 | 0.837, 0.944 | 0.8861, 0.8589 | 0.6974, 0.9844 | extracted core | vco |
-| divider_mismatch | min 63.9, max 64.1 | 63.97 | 63.97 to 63.99 (10 samples) |  |  | schematic | divider |
+| coverage_low | max 22.5 GHz | 21.61 | 21.4 | 21.18 | 21.61 | extracted core and buffer | tune |
+| coverage_high | min 23.5 GHz | 24.31 | 24.65 | 24.48 | 24.31 | extracted core and buffer | tune |
+| modes_bracket | min 0 % | 10.62 | 11.34 | 10.76 | 10.62 | extracted core and buffer | modes |
+| startup | max 15 ns | 2.616 |  | 2.616 |  | extracted core and buffer | startup |
+| count | max 1 counts | 0.5748 | 0.3129, 0.3109 | 0.5748, 0.2296 | 0.2115, 0.1478 | extracted core and buffer | top |
+| power_core | max 14 mW | 11.06 | 11.06 |  |  | extracted core and buffer | power |
+| power_test | max 40 mW | 35.2 | 35.2 |  |  | extracted core and buffer | power |
+| divider_vce | max 1.5 V | 1.302 | 1.213 | 1.302 | 1.129 | schematic | divider |
+| function_typ | max 1 counts | 0.8674 | 0.8674 |  |  | extracted core and buffer | top |
+| lo_swing | min 0.6 V | 0.7931 | 0.9233, 0.8788 | 0.9475, 0.8067 | 0.7931, 0.9211 | extracted core and buffer | vco |
+| divider_mismatch | min 63.9, max 64.1 | 63.99 | 63.99 to 64 (10 samples) |  |  | schematic | divider |
 | logic_bench | max 0 | 0 | 0 |  |  | RTL | logic |
 | logic_reset | max 0 | 0 | 0 |  |  | RTL | logic |
 | sta_setup | min 0 ns | 0.2988 | 0.2988 |  |  | routed netlist | flow |
 | sta_hold | min 0 ns | 0.0665 | 0.0665 |  |  | routed netlist | flow |
 | route_violations | max 0 | 0 | 0 |  |  | routed netlist | flow |
-| pn_typical (stretch) | max -106 dBc/Hz | -103.4 | -103.4 |  |  | extracted core | pn |
-| tuning_range (stretch) | min 14 % | 14.27 | 14.27 |  |  | extracted core | tune |
-| upper_modes_damped | max 0 | -4.861 | -4.873 | -4.861 | -5.606 | extracted core | modes |
-| z3_ratio | min 0.35 | 0.607 | 0.7108 | 0.607 | 0.8186 | extracted core | modes |
-| upper_mode_return | min 15, max 35 GHz | 21.29 | 21.51, 24.81 | 21.29, 24.63 | 21.72, 24.46 | extracted core | upper |
-| vcc_off | min -1, max 10 uA | 0.3809 | 0.3809 |  |  | extracted core | power |
-| peak_oxide | max 1.65 V | 1.598 | 1.477, 1.015 | 1.337, 1.078 | 1.598, 0.9397 | extracted core | vco |
-| model_coverage_low | max 22.5 GHz | 21.69 | 21.49 | 21.26 | 21.69 | model and extracted core | model |
-| model_coverage_high | min 23.5 GHz | 24.42 | 24.77 | 24.59 | 24.42 | model and extracted core | model |
-| vco_mismatch_swing | min 0.6 V | 0.8034 | 0.8034 to 0.9664 (20 samples) |  |  | extracted core | vco |
-| vco_mismatch_f0 (stretch) | max 0.2 GHz | 0.00799 | 0.006532, 0.00799 |  |  | extracted core | vco |
-| core_area | max 1250 um2 | 1150 |  |  |  | extracted core | crav_core |
+| pn_typical (stretch) | max -106 dBc/Hz | -104.6 | -104.6 |  |  | extracted core | pn |
+| tuning_range (stretch) | min 14 % | 14.1 | 14.1 |  |  | extracted core and buffer | tune |
+| upper_modes_damped | max 0 | -4.746 | -4.746 | -4.769 | -5.414 | extracted core and buffer | modes |
+| z3_ratio | min 0.35 | 0.4184 | 0.4872 | 0.4184 | 0.5586 | extracted core and buffer | modes |
+| upper_mode_return | min 15, max 35 GHz | 21.18 | 21.41, 24.64 | 21.18, 24.48 | 21.61, 24.31 | extracted core and buffer | upper |
+| vcc_off | min -1, max 10 uA | 1.384 | 1.384 |  |  | extracted core and buffer | power |
+| peak_oxide | max 1.65 V | 1.606 | 1.484, 1.021 | 1.341, 1.082 | 1.606, 0.9421 | extracted core and buffer | vco |
+| detector_accuracy | max 10 % | 9.643 | 1.648, 9.583 | 6.893, 3.472 | 9.643, 5.831 | extracted core and buffer | top |
+| no_lo_silent | max 0 | 0 | 0 | 0 | 0 | schematic | divider |
+| no_lo_silent_mismatch | max 0 | 0 | 0 to 0 (10 samples) |  |  | schematic | divider |
+| itest_headroom | min 0.2 V | 0.3155 | 0.7418 | 0.3155 | 1.191 | schematic | itest |
+| itest_current | min 95, max 105 uA | 97.09 | 99.58 | 97.09 | 100.3 | schematic | itest |
+| vco_mismatch_swing | min 0.6 V | 0.8481 | 0.8481 to 0.9385 (20 samples) |  |  | extracted core and buffer | vco |
+| vco_mismatch_f0 (stretch) | max 0.2 GHz | 0.008419 | 0.006371, 0.008419 |  |  | extracted core and buffer | vco |
+| core_area | max 1250 um2 | 1150 |  |  |  | drawn layout | crav_core |
 | core_tail | min 2.4, max 3.5 mA | 2.679 | 3.069 | 2.679 | 3.193 | extracted core | core_bias |
+| buffer_area | max 650 um2 | 641.1 |  |  |  | drawn layout | crav_buffer |
+| buffer_drain | min 1.8, max 3 mA | 2.123 | 2.384 | 2.123 | 2.6 | extracted buffer | buffer_bias |
+| buffer_drain_n | min 1.8, max 3 mA | 2.123 | 2.384 | 2.123 | 2.6 | extracted buffer | buffer_bias |
 <!-- rows end -->
 
 The whole `.ci/run` at e2b08c9 took 66 minutes (3975 s) on 8 cores and 424
