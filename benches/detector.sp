@@ -32,8 +32,8 @@ Cclk DIV_CLK 0 5f
 
 .include $ROOT/benches/detector_pins.inc
 
-* With the test path off at ss_cold, the divider's floating npn13G2 emitters
-* stopped the operating point. rshunt gives each node 1 TOhm to ground.
+* With the test path off at ss_cold the operating point stopped (NaN) once
+* the converter had its offset. rshunt gives each node 1 TOhm to ground.
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(lo_p) v(lo_n) v(amp_out) v(amp_ref) v(VDD)
 

@@ -1043,6 +1043,7 @@ offset, and with the offset and rshunt=1e12 (scratch reruns of the run
 folder). The cause inside the models was not found, as for the modes bench.
 The detector bench and the decks of crav/pn.py now set rshunt=1e12, 1 pA a
 volt from every node to ground. A signoff sim of the detector bench at
-ss_cold then gave dead_vppd 0.0368. Signoff sims of the model and pn benches at
-ss_cold went past the runs that had stopped (core_0.100 and search_low) and
-had not ended when this note was written.
+ss_cold then gave dead_vppd 0.0368, and one of the model bench gave
+model_agreement 0.129% and coverage 21.24 to 24.51 GHz (model against
+extracted core). A signoff sim of the pn bench at ss_cold gave phase_noise
+-105.1 dBc/Hz (extracted core).

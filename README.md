@@ -68,8 +68,8 @@ failed without them, could catch nothing. Every other row was met at every
 corner. The stop came with the converter's new input offset. The detector bench and
 the pn and model decks now give every node 1 TOhm to ground (rshunt), as the
 modes bench already did, and `signoff sim` at ss_cold after that change gave
-detector_dead 0.037 Vppd, and the model and pn benches went past the runs
-that had stopped (doc/failures.rst). No `.ci/run` of that change has been made.
+detector_dead 0.037 Vppd and model_agreement 0.13% with coverage 21.24 to
+24.51 GHz and phase_noise -105.1 dBc/Hz (doc/failures.rst). No `.ci/run` of that change has been made.
 
 At tt and ff_hot the same run gave phase_noise -104.6 and -102.8 dBc/Hz,
 model_agreement 0.21 and 0.16%, model coverage 21.46 to 24.66 GHz and 21.66
