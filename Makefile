@@ -1,5 +1,13 @@
 # CRAV make targets
-PYTHON ?= python3
+
+# Python packages go into a venv made from the system's own python3, so a
+# pyenv or another venv first on PATH is never used. Its bin comes first on
+# PATH because signoff starts the command benches as plain python3.
+VENV ?= build/venv
+SYSTEM_PYTHON ?= $(shell PATH=/usr/bin:/bin; command -v python3)
+PYTHON = $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 CORNER ?= tt
 VDD ?=
 T ?=
@@ -15,10 +23,11 @@ LAYOUTS = build/layout/crav_core.gds build/layout/crav_buffer.gds
 
 all: rtl
 
-deps: build/deps.stamp
+deps: $(VENV)/installed
 
-build/deps.stamp: requirements.txt
-	mkdir -p build
+$(VENV)/installed: requirements.txt
+	@test -n "$(SYSTEM_PYTHON)" || { echo "make: no python3 in /usr/bin or /bin" >&2; exit 1; }
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
