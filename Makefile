@@ -41,7 +41,7 @@ tank: deps
 	$(PYTHON) -m crav.tank --k12 $(K12) --k13 $(K13) --k23 $(K23)
 
 tune: deps $(LAYOUTS)
-	@echo "make tune: the tune bench at $(CORNER), 11 VTUNE points, about 12 minutes on one core"
+	@echo "make tune: the tune bench at $(CORNER), 11 VTUNE points, about 7 minutes on one core"
 	$(RUN) tune --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(VTUNE)"
 	$(PYTHON) -m crav.plot tune build/make/tune/spec build/make/tune/tune.png
 
@@ -50,7 +50,7 @@ pn: deps $(LAYOUTS)
 	$(RUN) pn --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(VTUNE)"
 
 count: deps rtl $(LAYOUTS)
-	@echo "make count: the whole circuit in test mode at $(CORNER) until DONE at about 72 ns, 18 to 30 minutes on one core"
+	@echo "make count: the whole circuit in test mode at $(CORNER) until DONE at about 68 ns, 13 to 20 minutes on one core"
 	$(RUN) top --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(or $(VTUNE),0.6)"
 
 # Outside CI: the shortest benches at the corner crossings, into doc/crossings.rst

@@ -1,7 +1,7 @@
 CRAV power bench: test path off, then on
 .include $ROOT/spice/crav.sp
 .include $ROOT/spice/crav_divider.sp
-.param noise_step=1p
+.param noise_step=5p
 .include $ROOT/benches/tank_noise.inc
 
 * TEST_EN and ITEST rise together at t_on, as a tester turns the test path on

@@ -1,7 +1,7 @@
 CRAV whole circuit starting from a 1 ns supply ramp, test path off
 .include $ROOT/spice/crav.sp
 .include $ROOT/spice/crav_divider.sp
-.param noise_step=1p
+.param noise_step=5p
 .include $ROOT/benches/tank_noise.inc
 
 .param tramp=1n vtune_mid=0.6

@@ -11,9 +11,9 @@ CRAV whole circuit in test mode counting its own frequency
 
 * START rises 1 ns after the REF_CLK edge at t_edge, so the window opens on
 * the third edge after it and lasts 8 cycles (WSEL = 0). The counter is ready
-* for it at 28 ns: two REF_CLK edges release its reset, two more bring TEST_EN
-* in, and the window must have been low for four cycles.
-.param tref=4n t_edge=16n
+* for it at 20 ns: the edges at 4 and 8 ns release its reset, and the next two
+* bring TEST_EN and START in.
+.param tref=4n t_edge=8n
 .csparam t_open={t_edge+3*tref}
 .csparam t_close={t_edge+11*tref}
 .csparam window={8*tref}
@@ -59,6 +59,10 @@ Csdo SDO 0 2f
 
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices, which
+* here are only the counter's bridges. That doubled the run for the same
+* LO, so the analog part keeps the trtol of every other bench.
+set xtrtol=7
 save v(lo_p) v(lo_n) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 + v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
 + v(count14) v(count15) v(amp_out) v(amp_ref)

@@ -1,7 +1,7 @@
 CRAV tune bench: oscillation frequency and swing over VTUNE 0.1 to 1.1 V
 .include $ROOT/spice/crav.sp
 .include $ROOT/spice/crav_divider.sp
-.param noise_step=1p
+.param noise_step=5p
 .include $ROOT/benches/tank_noise.inc
 
 * A 5 fC kick at t = 0 skips most of the growth from noise, so the run can be

@@ -1,7 +1,7 @@
 CRAV upper-mode bench: started in the lower upper mode, the oscillator must return to the fundamental
 .include $ROOT/spice/crav.sp
 .include $ROOT/spice/crav_divider.sp
-.param noise_step=1p
+.param noise_step=5p
 .include $ROOT/benches/tank_noise.inc
 
 * A 4 mA burst at 59 GHz for the first 0.6 ns forces the drains into the

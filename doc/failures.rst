@@ -1047,3 +1047,41 @@ ss_cold then gave dead_vppd 0.0368, and one of the model bench gave
 model_agreement 0.129% and coverage 21.24 to 24.51 GHz (model against
 extracted core). A signoff sim of the pn bench at ss_cold gave phase_noise
 -105.1 dBc/Hz (extracted core).
+
+CI time: 535 CPU-minutes on 8 cores
+------------------------------------
+
+The clean-clone run at 049763d took 82 minutes of wall time and 535
+CPU-minutes on 8 cores, so a 2-core machine would need about 4.5 hours.
+The top bench's seven runs took 215 CPU-minutes, the divider 74, tune 56,
+vco 42, upper 27, power 15 and startup 14 (all corners together). The cuts
+below were each tried on one `signoff sim` at tt and kept where the figures
+held.
+
+Top bench, trtol. ngspice lowers the truncation-error factor trtol from 7 to
+1 in any circuit that holds XSPICE devices, and the only ones in the top
+bench are the counter's bridges. The analog part then took steps about half
+as long as in every other bench. With `set xtrtol=7` the run at tt with VTUNE
+0.6 V gave code 11 against 10.904 expected (count error 0.096), the measured
+frequency 22.193 GHz against 22.265 GHz before (-0.32%, inside the window
+the count resolves) and LO 1.013 Vppd against 1.037. The tolerance reltol
+1e-4 stays.
+
+Top bench, time before the window. The counter needed 28 ns before its
+window could open: two REF_CLK edges of reset, two to bring TEST_EN in, and
+four idle cycles, because the quiet counter that keeps a late echo out of
+the next window started from zero at reset. A window cannot echo before the
+first one, so the counter now leaves reset with that count already full,
+and START rises at 9 ns instead of 17 ns. The logic bench and the counter
+tests gave no failure after the change. DONE then rises at 68 ns, and the
+run above took about 14 CPU-minutes against 28.
+
+Noise step. The white-noise source in tank_noise.inc was resampled every
+1 ps, and each step is a breakpoint after which the solver restarts with a
+tenth of the gap, so the whole run crawled at about 0.2 ps. At 5 ps the
+noise is still white far past 2f0. The vco bench at tt then took 104 s for
+both VTUNE ends (lo_swing 0.937 and 0.888 V against 0.923 and 0.879 V,
+peak_oxide 1.488 and 1.025 V against 1.484 and 1.021 V), tune 442 s,
+upper 245 s and startup at ss_cold 274 s. Start-up at ss_cold came out at
+3.38 ns against 2.62 ns, under the 15 ns limit, because a slower noise
+source gives the first cycles less to grow from.

@@ -86,7 +86,8 @@ module crav_counter (
             echo_seen  <= 1'b0;
             window     <= 1'b0;
             remaining  <= '0;
-            quiet      <= '0;
+            // no window has run since reset, so none can still be echoing
+            quiet      <= QuietCycles;
             shift      <= '0;
             state      <= IDLE;
         end else begin
