@@ -1,7 +1,6 @@
 CRAV detector bench: dead LO with IREF off, test path on
 .include $ROOT/spice/crav.sp
 .include $ROOT/spice/crav_divider.sp
-.include $ROOT/benches/detector_gain.inc
 
 * TEST_EN and ITEST rise together at t_on, as in the power bench
 .param t_on=1n
@@ -41,7 +40,8 @@ Cclk DIV_CLK 0 5f
 set num_threads=1
 tran 1p 20n 0 5p
 
-* read 15 ns after TEST_EN, as a tester would
+* read 15 ns after TEST_EN, as a tester would, and the post script turns
+* dead_amp_v into Vppd with the detector's transfer
 let lo = v(lo_p) - v(lo_n)
 meas tran lo_pp pp lo from=16n to=20n
 meas tran out_v avg v(amp_out) from=16n to=20n
@@ -53,8 +53,8 @@ meas tran vdd_v avg v(VDD) from=16n to=20n
 let biased = (ref_v gt 0.1) and (ref_v lt vdd_v - 0.3)
 let dead = lo_pp lt 0.02
 if biased and dead
-  let dead_vppd = gain * (out_v - ref_v)
-  echo dead_vppd = $&dead_vppd
+  let dead_amp_v = out_v - ref_v
+  echo dead_amp_v = $&dead_amp_v
   echo amp_ref_v = $&ref_v
 else
   echo "detector: replica off its bias (AMP_REF $&ref_v V) or LO not dead ($&lo_pp Vppd): no figures"

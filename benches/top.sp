@@ -2,7 +2,6 @@ CRAV whole circuit in test mode counting its own frequency
 .include $ROOT/spice/crav.sp
 .include $ROOT/spice/crav_divider.sp
 .include $ROOT/benches/counter.inc
-.include $ROOT/benches/detector_gain.inc
 
 * Each noise step is a breakpoint. At 5 ps the noise is still white to
 * 100 GHz, while at 1 ps the breakpoints held this run to steps of 0.17 ps.
@@ -132,13 +131,11 @@ echo "count_error = $&count_error"
 echo "done_ns = $&done_ns"
 
 * detector against the LO over the window, the LO taken as its max - min
+* The post script turns amp_v into Vppd with the detector's transfer.
 let amp = v(amp_out) - v(amp_ref)
-meas tran amp_mean avg amp from=$&t_open to=$&t_close
+meas tran amp_v avg amp from=$&t_open to=$&t_close
 meas tran lo_vppd_top pp lo from=$&t_open to=$&t_close
-let amp_vppd = gain * amp_mean
-let detector_error_pct = 100 * abs(amp_vppd - lo_vppd_top) / lo_vppd_top
-echo "amp_vppd = $&amp_vppd"
+echo "amp_v = $&amp_v"
 echo "lo_vppd_top = $&lo_vppd_top"
-echo "detector_error_pct = $&detector_error_pct"
 .endc
 .end
