@@ -14,10 +14,12 @@ from scipy.special import i0e
 K_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
 
-# fitted at tt on the detector_char bench, then held
+# HBT ideality, held
 IDEALITY = 1.0
-SWING_FACTOR = 1.0
-SINK_RATIO = 1.5
+
+# fitted once at tt on detector_char at 7f68c5f, never per corner
+SWING_FACTOR = 0.9811
+SINK_RATIO = 1.1584
 
 VPPD_MAX = 4.0
 
