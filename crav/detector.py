@@ -75,9 +75,6 @@ def run_temperature(folder):
     return float(found[0])
 
 
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
-
-
 def figure(text, name):
     found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
     if len(found) != 1:
@@ -91,13 +88,17 @@ def figure(text, name):
     return value
 
 
-POINT = re.compile(r"^point (\d+) lo_vppd (\S+) amp_v (\S+) cm2_v (\S+) cm_dc (\S+)\s*$", re.M)
+POINT = re.compile(r"point (\d+) lo_vppd (\S+) amp_v (\S+) cm2_v (\S+) cm_dc (\S+)\s*")
 
 
 def points(text):
     """(lo_vppd, amp_v, cm2_v) of each characterisation point, in order."""
     rows = []
-    for match in POINT.finditer(text):
+    numbers = []
+    for line in re.findall(r"^point\b.*$", text, re.M):
+        match = POINT.fullmatch(line)
+        if not match:
+            raise TransferError(f"garbled point line: {line.strip()}")
         try:
             lo_vppd, amp_v, cm2_v = (float(value) for value in match.group(2, 3, 4))
         except ValueError:
@@ -105,10 +106,11 @@ def points(text):
         if not all(math.isfinite(value) for value in (lo_vppd, amp_v, cm2_v)) or lo_vppd <= 0 or cm2_v < 0:
             raise TransferError(f"point {match.group(1)} has no measured LO")
         rows.append((lo_vppd, amp_v, cm2_v))
+        numbers.append(int(match.group(1)))
     if len(rows) < 5:
         raise TransferError(f"{len(rows)} characterisation points, at least 5 needed")
-    if [int(match.group(1)) for match in POINT.finditer(text)] != list(range(1, len(rows) + 1)):
-        raise TransferError("characterisation points out of order")
+    if numbers != list(range(1, len(rows) + 1)):
+        raise TransferError("characterisation points missing, repeated or out of order")
     return rows
 
 

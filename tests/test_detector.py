@@ -8,13 +8,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-GAIN_FILE = ROOT / "benches" / "detector_gain.inc"
-
-
-def gain():
-    found = re.search(r"^\.param detector_gain=(\S+)$", GAIN_FILE.read_text(), re.M)
-    assert found, "no detector_gain in benches/detector_gain.inc"
-    return float(found.group(1))
 
 
 def block(deck, first):
@@ -27,13 +20,16 @@ def block(deck, first):
 def run(tmp_path, sources, control):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    deck = (f"detector measure\n.include {GAIN_FILE}\n{sources}\n"
+    deck = (f"detector measure\n{sources}\n"
             f".control\nset num_threads=1\n{control}.endc\n.end\n")
     (tmp_path / "measure.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "measure.sp"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
-    return {name: float(value) for name, value
-            in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
+        assert name not in found, f"{name} printed twice"
+        found[name] = float(value)
+    return found
 
 
 # top bench: a window from 20 to 30 ns
@@ -54,22 +50,19 @@ def test_top_reads_the_window(tmp_path):
     # 0.2 V a side inside the window is 0.8 Vppd; the 0.5 V outside must not count
     figures = run_top(tmp_path, top_sources(0.2, 0.5, 0.7, 0.5))
     assert figures["lo_vppd_top"] == pytest.approx(0.8, rel=0.01)
-    assert figures["amp_vppd"] == pytest.approx(gain() * 0.2, rel=0.001)
-    error = 100 * abs(gain() * 0.2 - 0.8) / 0.8
-    assert figures["detector_error_pct"] == pytest.approx(error, abs=0.2)
+    assert figures["amp_v"] == pytest.approx(0.2, rel=0.001)
 
 
 def test_top_keeps_the_sign(tmp_path):
     figures = run_top(tmp_path, top_sources(0.2, 0.2, 0.5, 0.7))
-    assert figures["amp_vppd"] == pytest.approx(-gain() * 0.2, rel=0.001)
-    assert figures["detector_error_pct"] > 100
+    assert figures["amp_v"] == pytest.approx(-0.2, rel=0.001)
 
 
 def test_top_without_the_replica_prints_nothing(tmp_path):
     sources = top_sources(0.2, 0.2, 0.7, 0.5).replace("Vref amp_ref 0 0.5", "")
     sources = sources.replace("Ramp_ref amp_ref 0 1meg", "")
     figures = run_top(tmp_path, sources)
-    assert "amp_vppd" not in figures and "detector_error_pct" not in figures
+    assert "amp_v" not in figures
 
 
 # dead-LO bench: read over 16 to 20 ns
@@ -85,7 +78,7 @@ def run_dead(tmp_path, sources):
 
 def test_dead_reads_the_difference(tmp_path):
     figures = run_dead(tmp_path, dead_sources(0, 0.52, 0.5))
-    assert figures["dead_vppd"] == pytest.approx(gain() * 0.02, rel=0.001)
+    assert figures["dead_amp_v"] == pytest.approx(0.02, rel=0.001)
     assert figures["amp_ref_v"] == pytest.approx(0.5)
 
 
@@ -96,4 +89,4 @@ def test_dead_reads_the_difference(tmp_path):
 ])
 def test_dead_refuses(tmp_path, lo_peak, ref_v):
     figures = run_dead(tmp_path, dead_sources(lo_peak, ref_v + 0.02, ref_v))
-    assert "dead_vppd" not in figures
+    assert "dead_amp_v" not in figures
