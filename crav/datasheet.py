@@ -21,6 +21,7 @@ BENCH_VIEWS = {
     "modes": "extracted core and buffer", "startup": "extracted core and buffer",
     "top": "extracted core and buffer", "power": "extracted core and buffer",
     "upper": "extracted core and buffer", "detector": "extracted core and buffer",
+    "detector_char": "extracted buffer",
     "pn": "extracted core", "core_bias": "extracted core", "buffer_bias": "extracted buffer",
     "divider": "schematic", "logic": "RTL", "flow": "routed netlist",
     "model": "model and extracted core",

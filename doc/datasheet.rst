@@ -212,23 +212,15 @@ Amplitude detector
 
 crav_detector lets a tester read the LO swing at LO_P and LO_N with a DC
 voltmeter. Two npn13G2 emitter followers, one on each LO side, share a hold
-capacitor and a small sink, so AMP_OUT sits a base-emitter drop under the
-LO's peaks. A replica of the same two followers has its bases on VDD, which
-is the LO's DC level through the load coil, so AMP_REF carries the same drop
-without the signal and without loading the LO. The LO swing is then
-
-    LO Vppd = G x (AMP_OUT - AMP_REF), with G = 4.51.
-
-G is the one figure the decks use (benches/detector_gain.inc). It was
-fitted on the top bench's six runs at the three corners and both VTUNE ends
-with the extracted core and buffer, so that the largest and smallest ratio
-of LO Vppd to AMP_OUT - AMP_REF lie equally far from it. The
-followers are bipolar because their output then follows the base one for
-one, while a thick-oxide nMOS follower gave about 0.7 of its input through
-the body effect, and that share moved with the corner. The replica's sink is
-1.5 times the detector's, which lowers AMP_REF by Vt ln 1.5 and makes up
-part of the followers' shortfall from the true peak, a shortfall that grows
-with temperature as Vt does. A dead LO therefore reads slightly positive.
+capacitor and a small sink, so AMP_OUT sits a little under the LO's peaks. A
+replica of the same two followers carries no signal. Its bases sit at MID,
+the midpoint of two rhigh dividers of about 150 kOhm from LO_P and LO_N, so
+AMP_REF follows the LO's own DC level, including the load coil's DC drop,
+without loading the LO. The replica's collectors are on DVDD, level with
+their bases. With them on VCC, the 1.2 to 1.4 V across each collector
+junction drove current out of the bases, which lifted MID by 6 mV at tt and
+17 mV at ff_hot (doc/failures.rst). The replica's sink is 1.5 times the
+detector's.
 
 ==========  ===  ============================================
 Pin         Dir  Function
@@ -237,44 +229,100 @@ AMP_OUT     out  detector output, DC
 AMP_REF     out  replica without signal, DC
 ==========  ===  ============================================
 
+Transfer
+~~~~~~~~
+
+The followers conduct only near each side's peak, in pulses far above their
+sink current, so the reading is not a fixed fraction of the swing. Two
+exponential followers on one node into a fixed sink give
+
+    AMP_OUT - AMP_REF = n Vt ln I0(k Vppd / (4 n Vt)) + n Vt ln r
+
+with I0 the modified Bessel function of order zero, Vt = kT/q at the die
+temperature, n = 1, k = 0.9813 and r = 1.6092. k and r were fitted once at
+tt on the detector_char bench at commit 5255d1d (extracted buffer and load,
+detector schematic) and are held at every corner and temperature. r is the
+drawn sink ratio of 1.5 together with the replica's small base-current drop
+through the dividers. The tester knows its temperature but not the process
+corner, so the transfer takes the temperature alone. It is inverted
+numerically, for example with
+
+    python3 -m crav.detector vppd --amp 0.1139 --temp 27
+
+which prints 0.6 Vppd. A reading at or under n Vt ln r (12.3 mV at 27 C) is a
+dead LO and reads 0. The table gives the reading for a few swings.
+
+==========  ========  ========  ========  ========  ========  ========
+Temp.       dead LO   0.4 Vppd  0.6 Vppd  0.8 Vppd  1.0 Vppd  1.2 Vppd
+==========  ========  ========  ========  ========  ========  ========
+-40 C       9.6 mV    73.9 mV   118.7 mV  164.7 mV  211.5 mV  258.7 mV
+27 C        12.3 mV   70.4 mV   113.9 mV  159.0 mV  205.1 mV  251.8 mV
+105 C       15.5 mV   67.5 mV   109.2 mV  153.3 mV  198.6 mV  244.6 mV
+==========  ========  ========  ========  ========  ========  ========
+
+Near zero the reading grows with the square of the swing, so a small offset
+reads as a sizeable swing. 3 mV over the dead-LO level reads about
+0.07 Vppd at 27 C.
+
+The detector_char bench drives the drawn buffer at its gates with
+differential 23 GHz sines in six steps, loads LO_P and LO_N with the load
+coil, the detector and the mixer-input model, and infers each step's Vppd
+through the transfer. At tt the steps give 0.40 to 1.20 Vppd, at ss_cold
+0.40 to 1.19 Vppd and at ff_hot 0.36 to 1.07 Vppd, because the buffer's gain
+moves with the corner. The LO's second-harmonic common mode at those points
+is 0.1 to 5.4 mV. The error at 0.6 Vppd is interpolated between the two
+steps around it. The runs below were made with ``signoff sim`` at commit
+49733cd, and the top run at 0.6 V at FIXME.
+
+============================  =========  =========  =========  ==========================
+Figure                        tt         ss_cold    ff_hot     Run and view
+============================  =========  =========  =========  ==========================
+detector_transfer, worst      0.077 %    0.51 %     0.73 %     detector_char, extracted
+                                                               buffer
+detector_transfer_0p6         0.020 %    0.22 %     0.14 %     detector_char, extracted
+                                                               buffer
+detector_dead                 0 Vppd     0 Vppd     0 Vppd     detector, extracted core
+                                                               and buffer
+detector_accuracy_typ         FIXME                            top at VTUNE 0.6 V, extracted
+                                                               core and buffer
+============================  =========  =========  =========  ==========================
+
+The detector is a schematic in every one of these runs. With IREF off,
+AMP_OUT - AMP_REF was 12.2 mV at tt, 9.5 mV at ss_cold and 15.2 mV at
+ff_hot, each just under that temperature's dead-LO level. The
+detector_accuracy row scores the same transfer in the top bench's runs at
+both VTUNE ends and every corner, which it was never fitted on, against the
+LO's max - min over the counting window. FIXME
+
+The one gain used before (G = 4.51, fitted on the top runs at 0.79 Vppd and
+more) read about 16% low at 0.6 Vppd at tt, because the followers' shortfall
+from the peak is an offset that grows with temperature, not a share of the
+swing.
+
 The detector is enabled by TEST_EN with the rest of the test path. Its bias
-comes from DVDD and its followers' collectors sit on VCC, so that the LO's
-peaks, about 0.3 V above DVDD, never forward-bias a collector. Simulated
-alone on an ideal LO, it draws about 24 uA at tt, 12 uA at ss_cold and 42 uA
-at ff_hot (runs with the collectors on DVDD; the sinks set the current), at
-most about 0.12 mW from VCC, and the power bench counts it in test_path_mw. With TEST_EN low the bias and sinks are off, the
-followers' emitters rise to the LO's peaks and stop, and nothing more is
-drawn. Each LO side sees about 4.4 fF (tt) to 5.0 fF (ss_cold) of follower
-capacitance, on or off (same runs). In the top bench, where TEST_EN is high
-from the start and the LO grows from about 3 ns, AMP_OUT - AMP_REF is the
-same from 15 to 20 ns as from 25 to 30 ns, so it has settled before the
-counting window opens.
+comes from DVDD, the followers' collectors sit on VCC so that the LO's
+peaks, about 0.3 V above DVDD, never forward-bias a collector, and the
+replica's collectors sit on DVDD. Simulated alone on an ideal LO with the
+collectors on DVDD, it drew about 24 uA at tt, 12 uA at ss_cold and 42 uA
+at ff_hot (the sinks set the current), and the power bench counts it in
+test_path_mw. With TEST_EN low the bias and sinks are off, the followers'
+emitters rise to the LO's peaks and stop, and nothing more is drawn.
 
-The detector_accuracy row compares G x (AMP_OUT - AMP_REF), averaged over
-the top bench's counting window, with the LO's max - min differential
-swing at LO_P and LO_N over the same window. With IREF off the detector
-reads about 0.04 to 0.06 Vppd (detector_dead row, at most 0.1 Vppd). The
-ratio of LO Vppd to AMP_OUT - AMP_REF in the top runs of the clean-clone
-CI run at commit 25d0cf8 and a signoff sim at ff_hot and VTUNE 1.1 V at
-952552a (extracted core and buffer) ran from 4.12 (tt, VTUNE 1.1 V) to 4.99
-(ff_hot, VTUNE 0.1 V), and G = 4.51 puts both ends 9.6% from it. The
-clean-clone CI run at 59d0396 then gave errors of 1.6 and 9.6% at tt, 6.9
-and 3.5% at ss_cold and 9.6 and 5.8% at ff_hot (VTUNE 0.1 and 1.1 V), so
-the worst is 9.6% against 10%, at those
-two points. The margin is thin, and most of the spread is not temperature.
-The followers see single-ended peaks, and the LO carries a common-mode second
-harmonic that lifts each side's peaks more at some corners and VTUNE ends
-than at others. In 8 ns runs of the same decks started by a kick and read
-from 5 to 8 ns (scratch runs, not in the repository), a side's peak above its
-mean over a quarter of the differential swing ran from 1.09 to 1.27, while
-its own peak-to-peak over half the differential swing stayed within 1.03 to
-1.05. A peak-to-peak detector (a clamp and a follower on each side) would
-therefore track the LO far better, but its coupling capacitor and clamp
-would load each LO side with more than the 5 fF that the detector may add.
+An .ac run of the detector alone at 23 GHz, biased on at the LO's DC level
+(a hand-run deck at 49733cd, schematic), puts 4.7 fF on each LO side at tt,
+5.3 fF at ss_cold and 4.2 fF at ff_hot, so the 5 fF budget is exceeded at
+ss_cold. The replica's dividers add 0.36 to 0.44 fF of that, and 35 to
+77 uS of conductance, since the short rhigh piece at each LO pin reaches AC
+ground through the long piece's capacitance. The LO swing with the dividers
+in place is given by the lo_swing row (vco bench).
+In the top bench, where TEST_EN is high from the start and the LO grows
+from about 3 ns, AMP_OUT - AMP_REF has settled before the counting window
+opens.
 
-The Verilog-A model has no AMP_OUT or AMP_REF pins. A model user can take
-the reading as the model's LO Vppd divided by G, and the model's ports were
-left unchanged so that its benches and records keep their netlists.
+The Verilog-A model has no AMP_OUT or AMP_REF pins, so that its benches and
+records keep their netlists. A model user takes the reading from the
+model's LO Vppd through the same transfer at the same temperature
+(``crav.detector.reading``).
 
 Code against frequency
 ----------------------

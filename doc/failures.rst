@@ -961,6 +961,36 @@ larger replica sink would trim the drift but raises the dead-LO reading,
 which at ff_hot would reach the 0.1 Vppd limit before it made up half of
 the drift.
 
+Detector: replica base current through the midpoint dividers
+------------------------------------------------------------
+
+With the replica's bases on MID (the midpoint of two rhigh dividers of about
+150 kOhm from LO_P and LO_N) and its collectors on VCC, the transfer fitted
+at tt on detector_char at 7f68c5f (n = 1, k = 0.9811, r = 1.1584, held at
+a062b81) missed detector_transfer at ff_hot. ``signoff sim`` of
+detector_char (extracted buffer and load, detector schematic) gave:
+
+======================  ========  ========  ========
+Figure                  tt        ss_cold   ff_hot
+======================  ========  ========  ========
+worst error             0.067 %   3.73 %    15.41 %
+error at 0.6 Vppd       0.017 %   2.30 %    7.90 %
+======================  ========  ========  ========
+
+Every ff_hot point read low, by 15.4% at 0.36 Vppd and 3.6% at 1.07 Vppd,
+which is an offset rather than a gain error. The fitted r of 1.16 against
+the drawn 1.5 pointed the same way. The operating-point printout of those
+runs had MID 6.2 mV above its divider taps at tt and 16.8 mV above at
+ff_hot, so current was flowing out of the replica's bases, with 1.2 to 1.4 V
+across their collector junctions. We did not separate which term of the
+HBT model drives it.
+
+Fix: the replica's collectors moved to DVDD, level with their bases, at
+5255d1d. MID then sat 0.9 to 1.2 mV under its taps at every corner. The transfer
+was fitted again at tt on that circuit (k = 0.9813, r = 1.6092, at 49733cd),
+and detector_char gave worst errors of 0.077, 0.51 and 0.73% and 0.6 Vppd
+errors of 0.020, 0.22 and 0.14% at tt, ss_cold and ff_hot.
+
 Modes bench: operating point with IREF at zero at ss_cold
 ---------------------------------------------------------
 

@@ -35,6 +35,11 @@ operating point, and the mixer's coupling capacitors start uncharged as they
 do with the transistors. DIV_CLK feeds the counter through the input bridge
 of ``benches/counter.inc``.
 
+The model has no AMP_OUT or AMP_REF pins, so its benches and records keep
+their netlists. The detector's reading for the model's LO is
+``crav.detector.reading(vppd, temp_c)`` with vppd = 2A, the same transfer and
+constants that doc/datasheet.rst states.
+
 Parameters
 ----------
 

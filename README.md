@@ -39,7 +39,7 @@ production tester can read it.
 | REF_CLK | input | 250 MHz | window time base |
 | RST_N, START, WSEL[3:0] | input | DVDD CMOS | reset, start of a measurement, window of 8 x 2^WSEL cycles (WSEL 9 to 15 give 4096) |
 | DONE, COUNT[15:0] | output | DVDD CMOS | count ready, parallel count |
-| AMP_OUT, AMP_REF | output | DC, 0.3 to 0.9 V | LO amplitude detector and its replica, on while TEST_EN is high; G x (AMP_OUT - AMP_REF) is the LO in Vppd, with the gain G of doc/datasheet.rst. Read with a DC voltmeter of 10 MOhm or more |
+| AMP_OUT, AMP_REF | output | DC, 0.3 to 0.9 V | LO amplitude detector and its replica, on while TEST_EN is high; the LO in Vppd follows from AMP_OUT - AMP_REF and the die temperature through the transfer in doc/datasheet.rst (`python3 -m crav.detector vppd --amp V --temp C`). Read with a DC voltmeter of 10 MOhm or more |
 | SCLK | input | DVDD CMOS, high and low for at least 20 ns each | serial clock, sampled on REF_CLK |
 | SDO | output | DVDD CMOS | serial count, MSB first |
 
@@ -76,7 +76,10 @@ model_agreement 0.21 and 0.16%, model coverage 21.46 to 24.66 GHz and 21.66
 to 24.30 GHz, and detector_dead 0.048 and 0.061 Vppd. The stretch row
 pn_typical is missed (-104.6 against -106 dBc/Hz at tt) and is listed in
 `signoff/pending`. detector_accuracy is met with little margin, 9.6% against
-10% at tt with VTUNE 1.1 V and at ff_hot with VTUNE 0.1 V.
+10% at tt with VTUNE 1.1 V and at ff_hot with VTUNE 0.1 V. Those figures,
+and the table's, come from the one gain G = 4.51, which read about 16% low
+at 0.6 Vppd. The detector's transfer (doc/datasheet.rst) has replaced it,
+and no `.ci/run` of that change has been made.
 
 The core and the LO buffer are drawn, and each bench that holds them
 simulates their extraction (capacitance only) with the coil leads in the
