@@ -17,9 +17,9 @@ KELVIN = 273.15
 # HBT ideality, held
 IDEALITY = 1.0
 
-# fitted once at tt on detector_char at 5255d1d, never per corner
-SWING_FACTOR = 0.9813
-SINK_RATIO = 1.6092
+# fitted once at tt on detector_char at dcb4996, never per corner
+SWING_FACTOR = 1.2211
+SINK_RATIO = 1.2333
 
 VPPD_MAX = 4.0
 
