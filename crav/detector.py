@@ -17,9 +17,11 @@ KELVIN = 273.15
 # HBT ideality, held
 IDEALITY = 1.0
 
-# fitted once at tt on detector_char at dcb4996, never per corner
-SWING_FACTOR = 1.2211
-SINK_RATIO = 1.2333
+# Fitted once at tt and never per corner. The replica's offset shows alone
+# without the core's common mode in the drive (detector_char at 5255d1d), and
+# the swing factor with it (detector_char at dcb4996).
+SINK_RATIO = 1.6092
+SWING_FACTOR = 1.1878
 
 VPPD_MAX = 4.0
 
@@ -159,8 +161,23 @@ def dead(text, temp_c, **constants):
     return [f"dead_vppd = {vppd(figure(text, 'dead_amp_v'), temp_c, **constants):.6g}"]
 
 
-def fit(text, temp_c):
-    """Swing factor and sink ratio that fit a characterisation run's points best, ideality held."""
+def fit(text, temp_c, ratio=SINK_RATIO):
+    """Swing factor that fits a characterisation run's points best, ideality and sink ratio held."""
+    from scipy.optimize import least_squares
+
+    rows = points(text)
+
+    def residuals(guess):
+        return [reading(lo_vppd, temp_c, IDEALITY, guess[0], ratio) - amp_v for lo_vppd, amp_v, _ in rows]
+
+    result = least_squares(residuals, [1.0], bounds=([0.5], [2.0]))
+    if not result.success:
+        raise TransferError(f"fit failed: {result.message}")
+    return result.x[0]
+
+
+def fit_offset(text, temp_c):
+    """Swing factor and sink ratio together, for a drive without the core's common mode."""
     from scipy.optimize import least_squares
 
     rows = points(text)
@@ -177,7 +194,7 @@ def fit(text, temp_c):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="crav.detector")
-    parser.add_argument("job", choices=("char", "top", "dead", "fit", "vppd"))
+    parser.add_argument("job", choices=("char", "top", "dead", "fit", "fit-offset", "vppd"))
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--amp", help="AMP_OUT - AMP_REF in volts, for vppd")
     parser.add_argument("--temp", help="temperature in C, for vppd")
@@ -197,7 +214,10 @@ def main(argv=None):
         text = log.read_text(errors="replace")
         temp_c = run_temperature(folder)
         if args.job == "fit":
-            factor, ratio = fit(text, temp_c)
+            print(f"swing factor {fit(text, temp_c):.4f} with sink ratio {SINK_RATIO}, ideality {IDEALITY} at {temp_c:g} C")
+            return 0
+        if args.job == "fit-offset":
+            factor, ratio = fit_offset(text, temp_c)
             print(f"swing factor {factor:.4f}, sink ratio {ratio:.4f}, ideality {IDEALITY} at {temp_c:g} C")
             return 0
         lines = {"char": characterise, "top": top, "dead": dead}[args.job](text, temp_c)

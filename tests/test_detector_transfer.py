@@ -206,3 +206,21 @@ def test_main_fails_without_its_inputs(tmp_path, capsys, case):
 def test_main_needs_a_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert detector.main(["dead"]) == 1
+
+
+# fits
+def plain_log(factor, ratio):
+    lines = [f"point {index} lo_vppd {lo_vppd} amp_v {detector.reading(lo_vppd, 27, 1.0, factor, ratio)!r} "
+             f"cm2_v 0.05 cm_dc 1.1957" for index, lo_vppd in enumerate(LO, 1)]
+    return "\n".join(lines) + "\n"
+
+
+def test_fit_finds_the_swing_factor():
+    assert detector.fit(plain_log(1.3, 1.6), 27, ratio=1.6) == pytest.approx(1.3, abs=1e-5)
+    assert detector.fit(plain_log(0.9, 1.6), 27, ratio=1.6) == pytest.approx(0.9, abs=1e-5)
+
+
+def test_fit_offset_finds_both():
+    factor, ratio = detector.fit_offset(plain_log(0.95, 1.2), 27)
+    assert factor == pytest.approx(0.95, abs=1e-5)
+    assert ratio == pytest.approx(1.2, abs=1e-4)
