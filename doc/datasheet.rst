@@ -239,15 +239,21 @@ exponential followers on one node into a fixed sink give
     AMP_OUT - AMP_REF = n Vt ln I0(k Vppd / (4 n Vt)) + n Vt ln r
 
 with I0 the modified Bessel function of order zero, Vt = kT/q at the die
-temperature, n = 1, k = 0.9813 and r = 1.6092. k and r were fitted once at
-tt on the detector_char bench at commit 5255d1d (extracted buffer and load,
-detector schematic) and are held at every corner and temperature. r is the
-drawn sink ratio of 1.5 together with the replica's small base-current drop
-through the dividers. The tester knows its temperature but not the process
-corner, so the transfer takes the temperature alone. It is inverted
-numerically, for example with
+temperature, n = 1, k = 1.1878 and r = 1.6092. Both were fitted once at tt
+on the detector_char bench (extracted buffer and load, detector schematic)
+and are held at every corner and temperature. r is the replica's offset, the
+drawn sink ratio of 1.5 together with its small base-current drop through
+the dividers. It shows alone when the drive carries no common mode, so it
+was fitted with k on such a run (commit 5255d1d), and it matches the
+dead-LO reading at tt (12.2 mV against 12.3 mV). k was then fitted alone
+with the drive described below (commit dcb4996). k above 1 is the lift of
+each side's peaks by the LO's common-mode second harmonic. Fitting k and r
+together on that drive put part of the lift into r, and a dead LO, which has
+no common mode, then read 0.11 Vppd at ff_hot. The tester knows its
+temperature but not the process corner, so the transfer takes the
+temperature alone. It is inverted numerically, for example with
 
-    python3 -m crav.detector vppd --amp 0.1139 --temp 27
+    python3 -m crav.detector vppd --amp 0.1423 --temp 27
 
 which prints 0.6 Vppd. A reading at or under n Vt ln r (12.3 mV at 27 C) is a
 dead LO and reads 0. The table gives the reading for a few swings.
@@ -255,44 +261,50 @@ dead LO and reads 0. The table gives the reading for a few swings.
 ==========  ========  ========  ========  ========  ========  ========
 Temp.       dead LO   0.4 Vppd  0.6 Vppd  0.8 Vppd  1.0 Vppd  1.2 Vppd
 ==========  ========  ========  ========  ========  ========  ========
--40 C       9.6 mV    73.9 mV   118.7 mV  164.7 mV  211.5 mV  258.7 mV
-27 C        12.3 mV   70.4 mV   113.9 mV  159.0 mV  205.1 mV  251.8 mV
-105 C       15.5 mV   67.5 mV   109.2 mV  153.3 mV  198.6 mV  244.6 mV
+-40 C       9.6 mV    92.5 mV   147.6 mV  204.1 mV  261.2 mV  318.7 mV
+27 C        12.3 mV   88.4 mV   142.3 mV  197.8 mV  254.2 mV  311.2 mV
+105 C       15.5 mV   84.6 mV   136.9 mV  191.4 mV  247.0 mV  303.3 mV
 ==========  ========  ========  ========  ========  ========  ========
 
 Near zero the reading grows with the square of the swing, so a small offset
 reads as a sizeable swing. 3 mV over the dead-LO level reads about
-0.07 Vppd at 27 C.
+0.06 Vppd at 27 C.
 
-The detector_char bench drives the drawn buffer at its gates with
-differential 23 GHz sines in six steps, loads LO_P and LO_N with the load
-coil, the detector and the mixer-input model, and infers each step's Vppd
-through the transfer. At tt the steps give 0.40 to 1.20 Vppd, at ss_cold
-0.40 to 1.19 Vppd and at ff_hot 0.36 to 1.07 Vppd, because the buffer's gain
-moves with the corner. The LO's second-harmonic common mode at those points
-is 0.1 to 5.4 mV. The error at 0.6 Vppd is interpolated between the two
-steps around it. The runs below were made with ``signoff sim`` at commit
-49733cd, and the top run at 0.6 V at FIXME.
+The detector_char bench drives the drawn buffer at its gates with 23 GHz
+sines in six steps and loads LO_P and LO_N with the load coil, the detector
+and the mixer-input model. The core's drains carry a common-mode second
+harmonic of 0.23 times their differential peak, leading by 19 degrees (a
+hand-run copy of the vco deck at tt, VTUNE 0.6 V), and the drive carries the
+same, so the LO's second-harmonic common mode is 27 to 83 mV over the steps,
+as in the oscillator. Each step's Vppd is inferred through the transfer. At
+tt the steps give 0.40 to 1.15 Vppd, at ss_cold 0.39 to 1.11 Vppd and at
+ff_hot 0.35 to 1.04 Vppd, because the buffer's gain moves with the corner.
+The error at 0.6 Vppd is interpolated between the two steps around it. The
+runs below were made with ``signoff sim`` at commit f1bbd3d.
 
 ============================  =========  =========  =========  ==========================
 Figure                        tt         ss_cold    ff_hot     Run and view
 ============================  =========  =========  =========  ==========================
-detector_transfer, worst      0.077 %    0.51 %     0.73 %     detector_char, extracted
+detector_transfer, worst      3.54 %     3.10 %     9.60 %     detector_char, extracted
                                                                buffer
-detector_transfer_0p6         0.020 %    0.22 %     0.14 %     detector_char, extracted
+detector_transfer_0p6         1.52 %     1.30 %     6.78 %     detector_char, extracted
                                                                buffer
 detector_dead                 0 Vppd     0 Vppd     0 Vppd     detector, extracted core
                                                                and buffer
-detector_accuracy_typ         FIXME                            top at VTUNE 0.6 V, extracted
+detector_accuracy_typ         TOPTT                            top at VTUNE 0.6 V, extracted
+                                                               core and buffer
+detector_accuracy                                   TOPFF      top at VTUNE 0.1 V, extracted
                                                                core and buffer
 ============================  =========  =========  =========  ==========================
 
-The detector is a schematic in every one of these runs. With IREF off,
-AMP_OUT - AMP_REF was 12.2 mV at tt, 9.5 mV at ss_cold and 15.2 mV at
-ff_hot, each just under that temperature's dead-LO level. The
-detector_accuracy row scores the same transfer in the top bench's runs at
-both VTUNE ends and every corner, which it was never fitted on, against the
-LO's max - min over the counting window. FIXME
+The detector is a schematic in every one of these runs. At ff_hot every step
+reads low, by 9.6% at 0.35 Vppd and 4.3% at 1.04 Vppd, so that corner has
+the least margin. With IREF off, AMP_OUT - AMP_REF was 12.2 mV at tt,
+9.5 mV at ss_cold and 15.2 mV at ff_hot, each just
+under that temperature's dead-LO level. The detector_accuracy row scores
+the same transfer in the top bench's runs at both VTUNE ends and every
+corner, which it was never fitted on, against the LO's max - min over the
+counting window. TOPNOTE
 
 The one gain used before (G = 4.51, fitted on the top runs at 0.79 Vppd and
 more) read about 16% low at 0.6 Vppd at tt, because the followers' shortfall
@@ -313,8 +325,11 @@ An .ac run of the detector alone at 23 GHz, biased on at the LO's DC level
 5.3 fF at ss_cold and 4.2 fF at ff_hot, so the 5 fF budget is exceeded at
 ss_cold. The replica's dividers add 0.36 to 0.44 fF of that, and 35 to
 77 uS of conductance, since the short rhigh piece at each LO pin reaches AC
-ground through the long piece's capacitance. The LO swing with the dividers
-in place is given by the lo_swing row (vco bench).
+ground through the long piece's capacitance. With the dividers in place the
+vco bench gave lo_swing 0.80 to 0.96 Vppd over the three corners and both
+VTUNE ends, lowest at ff_hot and VTUNE 0.1 V (``signoff sim`` at 49733cd,
+extracted core and buffer), against 0.79 V there in the sign-off run at
+59d0396.
 In the top bench, where TEST_EN is high from the start and the LO grows
 from about 3 ns, AMP_OUT - AMP_REF has settled before the counting window
 opens.

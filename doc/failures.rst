@@ -991,6 +991,32 @@ was fitted again at tt on that circuit (k = 0.9813, r = 1.6092, at 49733cd),
 and detector_char gave worst errors of 0.077, 0.51 and 0.73% and 0.6 Vppd
 errors of 0.020, 0.22 and 0.14% at tt, ss_cold and ff_hot.
 
+Detector: characterisation without the core's common mode
+---------------------------------------------------------
+
+With the buffer's gates driven by differential sines alone, the LO's
+second-harmonic common mode in detector_char was 0.1 to 5.4 mV. The
+transfer fitted at tt on that bench (k = 0.9813, r = 1.6092, at 49733cd)
+met detector_transfer at every corner, but read the top run at tt and VTUNE
+0.6 V (LO 1.0015 Vppd, AMP_OUT - AMP_REF 0.2467 V, ``signoff sim`` at
+49733cd) as 1.1785 Vppd, 17.7% high against 10% in detector_accuracy_typ.
+A hand-run copy of the vco deck at tt and VTUNE 0.6 V (4 ns, 49733cd) showed
+why. The drains carried a common-mode second harmonic of 0.127 V against a
+differential peak of 0.543 V, and the LO carried 71 mV of it at 1.08 Vppd,
+which lifted each side's peak to 1.19 to 1.20 times a quarter of the
+differential swing.
+
+Fix: the drive at the gates carries the same common mode, in the drains'
+ratio and phase (dcb4996), which gives the LO 27 to 83 mV of second-harmonic
+common mode over the steps. Fitting k and r together on it gave k = 1.2211
+and r = 1.2333, which read the tt top run 3.1% low, but put part of the
+common mode's lift into r. A dead LO has no common mode, and through that r
+the dead-LO readings of 49733cd (12.2, 9.5 and 15.2 mV) came to 0.090,
+0.070 and 0.112 Vppd at tt, ss_cold and ff_hot, over the 0.1 Vppd limit at
+ff_hot. So r stays at 1.6092, from the run without common mode, and k alone
+is fitted on the new drive (k = 1.1878, f1bbd3d). The datasheet gives the
+figures of that transfer.
+
 Modes bench: operating point with IREF at zero at ss_cold
 ---------------------------------------------------------
 

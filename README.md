@@ -153,6 +153,11 @@ core and prints the simulated time every 2 ns; `make tune` and `make pn` print
 each bench point as it finishes. CI runs `.ci/run`, which also installs the
 system packages and prints `signoff/pending`.
 
+A `signoff sim` typed by hand needs build/venv/bin first on PATH, as make
+puts it, because the modes, top, detector and detector_char benches run
+`python3 -m crav...` after ngspice. A python3 without scipy fails those
+scripts, and the bench then gives no figure.
+
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog,
 Magic, KLayout with its Python module (`$PYTHON_EXE`), netgen, OpenVAF,
