@@ -291,9 +291,10 @@ detector_transfer_0p6         1.52 %     1.30 %     6.78 %     detector_char, ex
                                                                buffer
 detector_dead                 0 Vppd     0 Vppd     0 Vppd     detector, extracted core
                                                                and buffer
-detector_accuracy_typ         TOPTT                            top at VTUNE 0.6 V, extracted
+detector_accuracy_typ         2.78 %                           top at VTUNE 0.6 V, extracted
                                                                core and buffer
-detector_accuracy                                   TOPFF      top at VTUNE 0.1 V, extracted
+detector_accuracy             TOPTT11               12.3 %     top at VTUNE TOPV (tt) and
+                                                               0.1 V (ff_hot), extracted
                                                                core and buffer
 ============================  =========  =========  =========  ==========================
 
@@ -304,7 +305,15 @@ the least margin. With IREF off, AMP_OUT - AMP_REF was 12.2 mV at tt,
 under that temperature's dead-LO level. The detector_accuracy row scores
 the same transfer in the top bench's runs at both VTUNE ends and every
 corner, which it was never fitted on, against the LO's max - min over the
-counting window. TOPNOTE
+counting window. The top runs above hold the circuit and decks of f1bbd3d.
+At tt and VTUNE 0.6 V the LO was 1.0015 Vppd and the transfer read
+0.9736 Vppd. At ff_hot and VTUNE 0.1 V the LO was 0.8180 Vppd and the
+transfer read 0.7175 Vppd, 12.3% low, so detector_accuracy is missed
+there. The followers see each side's peak, which the LO's common mode lifts
+by about 20% of a quarter of the swing at tt and VTUNE 0.6 V but only 7 to
+8% at ff_hot and VTUNE 0.1 V (doc/failures.rst), and one transfer cannot
+follow both. The other top runs of the row have not been made with this
+transfer.
 
 The one gain used before (G = 4.51, fitted on the top runs at 0.79 Vppd and
 more) read about 16% low at 0.6 Vppd at tt, because the followers' shortfall
