@@ -293,7 +293,7 @@ detector_dead                 0 Vppd     0 Vppd     0 Vppd     detector, extract
                                                                and buffer
 detector_accuracy_typ         2.78 %                           top at VTUNE 0.6 V, extracted
                                                                core and buffer
-detector_accuracy             TOPTT11               12.3 %     top at VTUNE TOPV (tt) and
+detector_accuracy             0.09 %                12.3 %     top at VTUNE 1.1 V (tt) and
                                                                0.1 V (ff_hot), extracted
                                                                core and buffer
 ============================  =========  =========  =========  ==========================
@@ -307,7 +307,8 @@ the same transfer in the top bench's runs at both VTUNE ends and every
 corner, which it was never fitted on, against the LO's max - min over the
 counting window. The top runs above hold the circuit and decks of f1bbd3d.
 At tt and VTUNE 0.6 V the LO was 1.0015 Vppd and the transfer read
-0.9736 Vppd. At ff_hot and VTUNE 0.1 V the LO was 0.8180 Vppd and the
+0.9736 Vppd. At tt and VTUNE 1.1 V the LO was 0.8250 Vppd and the transfer
+read 0.8257 Vppd. At ff_hot and VTUNE 0.1 V the LO was 0.8180 Vppd and the
 transfer read 0.7175 Vppd, 12.3% low, so detector_accuracy is missed
 there. The followers see each side's peak, which the LO's common mode lifts
 by about 20% of a quarter of the swing at tt and VTUNE 0.6 V but only 7 to
