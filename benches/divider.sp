@@ -1,7 +1,11 @@
-CRAV divider and converter at 26 GHz, small and largest LO and no LO
+CRAV divider and converter at 26 GHz, driven at drive_vppd and with no LO
 .include $ROOT/spice/crav_divider.sp
 
 .param fin=26g kick=10u
+* 0.3 Vppd is the smallest LO the divider must take, and the rows at 2 Vppd
+* give the largest. One drive a run keeps the mismatch samples, which read
+* only the small drive, at two dividers.
+.param drive_vppd=0.3
 * With every sink off at t = 0 the operating point needs more than the default
 * 100 iterations in the cold, and ngspice would otherwise fall back to a
 * transient operating point without saying so in the figures.
@@ -12,10 +16,8 @@ CRAV divider and converter at 26 GHz, small and largest LO and no LO
 .options method=gear reltol=1e-4 itl1=1000 rshunt=1e12 gmin=1e-10
 
 * supplies, one VCC source a drive so the currents can be told apart
-Vvcc_low VCC_LOW 0 {vcc}
-Vvcc_high VCC_HIGH 0 {vcc}
-Vdvdd_low DVDD_LOW 0 {vdd}
-Vdvdd_high DVDD_HIGH 0 {vdd}
+Vvcc_drive VCC_DRIVE 0 {vcc}
+Vdvdd_drive DVDD_DRIVE 0 {vdd}
 Vfin FIN 0 {fin}
 
 * TEST_EN high from 0.5 ns, 50 ps edge
@@ -24,42 +26,28 @@ Vtest_en TEST_EN 0 pwl(0 0 0.5n 0 0.55n {vdd})
 * reference currents into ITEST
 * A pMOS mirror on VCC feeding ITEST stopped the operating point of mismatch
 * samples at tt, so the references are ideal.
-Itest_low 0 ITEST_LOW 100u
-Itest_high 0 ITEST_HIGH 100u
+Itest_drive 0 ITEST_DRIVE 100u
 Itest_none 0 ITEST_NONE 100u
 
 * LO stand-in, 50 Ohm a side at the buffer's 1.2 V drain level
-Vlo_low_p LO_LOW_PS 0 dc 1.2 sin(1.2 0.075 {fin} 0 0 0)
-Vlo_low_n LO_LOW_NS 0 dc 1.2 sin(1.2 0.075 {fin} 0 0 180)
-Rlo_low_p LO_LOW_PS LO_LOW_P 50
-Rlo_low_n LO_LOW_NS LO_LOW_N 50
-Vlo_high_p LO_HIGH_PS 0 dc 1.2 sin(1.2 0.5 {fin} 0 0 0)
-Vlo_high_n LO_HIGH_NS 0 dc 1.2 sin(1.2 0.5 {fin} 0 0 180)
-Rlo_high_p LO_HIGH_PS LO_HIGH_P 50
-Rlo_high_n LO_HIGH_NS LO_HIGH_N 50
+Vlo_drive_p LO_DRIVE_PS 0 dc 1.2 sin(1.2 {drive_vppd/4} {fin} 0 0 0)
+Vlo_drive_n LO_DRIVE_NS 0 dc 1.2 sin(1.2 {drive_vppd/4} {fin} 0 0 180)
+Rlo_drive_p LO_DRIVE_PS LO_DRIVE_P 50
+Rlo_drive_n LO_DRIVE_NS LO_DRIVE_N 50
 
 * no LO, inputs held at the buffer's drain level
 Vlo_none LO_NONE_S 0 1.2
 Rlo_none_p LO_NONE_S LO_NONE_P 50
 Rlo_none_n LO_NONE_S LO_NONE_N 50
 
-* 0.3 Vppd drive
-Xlow_div LO_LOW_P LO_LOW_N LOW_DIV_P LOW_DIV_N LOW_NBIAS ITEST_LOW TEST_EN VCC_LOW 0 crav_divider
-Xlow_c2c LOW_DIV_P LOW_DIV_N LOW_CLK LOW_NBIAS DVDD_LOW 0 crav_c2c
-Cw_low_p LOW_DIV_P 0 10f
-Cw_low_n LOW_DIV_N 0 10f
-Cw_low_clk LOW_CLK 0 10f
+* LO drive
+Xdrive_div LO_DRIVE_P LO_DRIVE_N DRIVE_DIV_P DRIVE_DIV_N DRIVE_NBIAS ITEST_DRIVE TEST_EN VCC_DRIVE 0 crav_divider
+Xdrive_c2c DRIVE_DIV_P DRIVE_DIV_N DRIVE_CLK DRIVE_NBIAS DVDD_DRIVE 0 crav_c2c
+Cw_drive_p DRIVE_DIV_P 0 10f
+Cw_drive_n DRIVE_DIV_N 0 10f
+Cw_drive_clk DRIVE_CLK 0 10f
 * counter clock pin, the kit's clock buffer
-Xlow_pin LOW_PIN LOW_CLK DVDD_LOW 0 sg13g2_buf_1
-
-* 2 Vppd drive
-Xhigh_div LO_HIGH_P LO_HIGH_N HIGH_DIV_P HIGH_DIV_N HIGH_NBIAS ITEST_HIGH TEST_EN VCC_HIGH 0 crav_divider
-Xhigh_c2c HIGH_DIV_P HIGH_DIV_N HIGH_CLK HIGH_NBIAS DVDD_HIGH 0 crav_c2c
-Cw_high_p HIGH_DIV_P 0 10f
-Cw_high_n HIGH_DIV_N 0 10f
-Cw_high_clk HIGH_CLK 0 10f
-* counter clock pin, the kit's clock buffer
-Xhigh_pin HIGH_PIN HIGH_CLK DVDD_HIGH 0 sg13g2_buf_1
+Xdrive_pin DRIVE_PIN DRIVE_CLK DVDD_DRIVE 0 sg13g2_buf_1
 
 * no LO, which must give no divided edge
 Vvcc_none VCC_NONE 0 {vcc}
@@ -76,118 +64,91 @@ Xnone_pin NONE_PIN NONE_CLK DVDD_NONE 0 sg13g2_buf_1
 * the latches have resolved (3.4 ns at ss_cold). Without it every latch
 * starts balanced and takes its side from the solver's residue. The kicks end
 * at 6.05 ns, and vce_max_v is read from 6.5 ns on.
-Ikick_low_m1 xlow_div.m1_n xlow_div.m1_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_low_s1 xlow_div.s1_n xlow_div.s1_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_low_m2 xlow_div.m2_n xlow_div.m2_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_low_s2 xlow_div.s2_n xlow_div.s2_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_low_m3 xlow_div.m3_n xlow_div.m3_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_low_s3 xlow_div.s3_n xlow_div.s3_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_low_m4 xlow_div.m4_n xlow_div.m4_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_low_s4 xlow_div.s4_n xlow_div.s4_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_low_m5 xlow_div.m5_n xlow_div.m5_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_low_s5 xlow_div.s5_n xlow_div.s5_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_low_m6 xlow_div.m6_n xlow_div.m6_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_low_s6 LOW_DIV_N LOW_DIV_P pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_high_m1 xhigh_div.m1_n xhigh_div.m1_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_high_s1 xhigh_div.s1_n xhigh_div.s1_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_high_m2 xhigh_div.m2_n xhigh_div.m2_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_high_s2 xhigh_div.s2_n xhigh_div.s2_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_high_m3 xhigh_div.m3_n xhigh_div.m3_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_high_s3 xhigh_div.s3_n xhigh_div.s3_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_high_m4 xhigh_div.m4_n xhigh_div.m4_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_high_s4 xhigh_div.s4_n xhigh_div.s4_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_high_m5 xhigh_div.m5_n xhigh_div.m5_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_high_s5 xhigh_div.s5_n xhigh_div.s5_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_high_m6 xhigh_div.m6_n xhigh_div.m6_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
-Ikick_high_s6 HIGH_DIV_N HIGH_DIV_P pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_drive_m1 xdrive_div.m1_n xdrive_div.m1_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_drive_s1 xdrive_div.s1_n xdrive_div.s1_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_drive_m2 xdrive_div.m2_n xdrive_div.m2_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_drive_s2 xdrive_div.s2_n xdrive_div.s2_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_drive_m3 xdrive_div.m3_n xdrive_div.m3_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_drive_s3 xdrive_div.s3_n xdrive_div.s3_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_drive_m4 xdrive_div.m4_n xdrive_div.m4_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_drive_s4 xdrive_div.s4_n xdrive_div.s4_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_drive_m5 xdrive_div.m5_n xdrive_div.m5_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_drive_s5 xdrive_div.s5_n xdrive_div.s5_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_drive_m6 xdrive_div.m6_n xdrive_div.m6_p pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
+Ikick_drive_s6 DRIVE_DIV_N DRIVE_DIV_P pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.05n 0)
 
 .control
 set num_threads=1
-save v(fin) v(test_en) v(vcc_low) v(vcc_high) v(dvdd_low) i(vvcc_low) i(vvcc_high) i(vdvdd_low) i(vdvdd_high)
-save v(low_clk) v(high_clk) v(low_div_p) v(low_div_n) v(high_div_p) v(high_div_n)
-save v(none_clk) v(xnone_div.cka_p) v(xnone_div.cka_n) v(itest_low) v(itest_high) v(itest_none)
-foreach drive low high
-  save v(x{$drive}_div.cka_p) v(x{$drive}_div.cka_n) v(x{$drive}_div.tail_in)
-  foreach k 1 2 3 4 5 6
-    save v(x{$drive}_div.ck{$k}_p) v(x{$drive}_div.ck{$k}_n)
-    save v(x{$drive}_div.xm{$k}.track) v(x{$drive}_div.xm{$k}.hold) v(x{$drive}_div.xm{$k}.tail)
-    save v(x{$drive}_div.xs{$k}.track) v(x{$drive}_div.xs{$k}.hold) v(x{$drive}_div.xs{$k}.tail)
-    save v(x{$drive}_div.m{$k}_p) v(x{$drive}_div.m{$k}_n)
-  end
-  foreach k 1 2 3 4 5
-    save v(x{$drive}_div.s{$k}_p) v(x{$drive}_div.s{$k}_n)
-  end
+save v(fin) v(test_en) v(vcc_drive) v(dvdd_drive) i(vvcc_drive) i(vdvdd_drive)
+save v(drive_clk) v(drive_div_p) v(drive_div_n)
+save v(none_clk) v(xnone_div.cka_p) v(xnone_div.cka_n) v(itest_drive) v(itest_none)
+save v(xdrive_div.cka_p) v(xdrive_div.cka_n) v(xdrive_div.tail_in)
+foreach k 1 2 3 4 5 6
+  save v(xdrive_div.ck{$k}_p) v(xdrive_div.ck{$k}_n)
+  save v(xdrive_div.xm{$k}.track) v(xdrive_div.xm{$k}.hold) v(xdrive_div.xm{$k}.tail)
+  save v(xdrive_div.xs{$k}.track) v(xdrive_div.xs{$k}.hold) v(xdrive_div.xs{$k}.tail)
+  save v(xdrive_div.m{$k}_p) v(xdrive_div.m{$k}_n)
+end
+foreach k 1 2 3 4 5
+  save v(xdrive_div.s{$k}_p) v(xdrive_div.s{$k}_n)
 end
 tran 1p 39n 0 2p
 
-* largest Vce of any npn13G2 over both drives, after the kicks
+* largest Vce of any npn13G2, after the kicks
 * Within a latch the worst is the higher collector over the lower emitter node,
 * so whole waveforms are combined with max(a, b) = (a + b + |a - b|) / 2.
 * Every Vce here is positive, so the window is a mask of ones and zeros. A run
 * that never reached the measures leaves vce_max_v at -1, which fails the row.
 let window = time gt 6.5n
 let vce = -1
-foreach drive low high
-  let supply = v(vcc_{$drive})
-  let high = (v(x{$drive}_div.cka_p) + v(x{$drive}_div.cka_n) + abs(v(x{$drive}_div.cka_p) - v(x{$drive}_div.cka_n))) / 2
-  let worst = vecmax(window * (high - v(x{$drive}_div.tail_in)))
-  let vce = (vce + worst + abs(vce - worst)) / 2
+let supply = v(vcc_drive)
+let high = (v(xdrive_div.cka_p) + v(xdrive_div.cka_n) + abs(v(xdrive_div.cka_p) - v(xdrive_div.cka_n))) / 2
+let worst = vecmax(window * (high - v(xdrive_div.tail_in)))
+let vce = (vce + worst + abs(vce - worst)) / 2
 
-  foreach k 1 2 3 4 5 6
-    foreach side p n
-      let worst = vecmax(window * (supply - v(x{$drive}_div.ck{$k}_{$side})))
-      let vce = (vce + worst + abs(vce - worst)) / 2
-    end
-  end
-
-  foreach latch m1 s1 m2 s2 m3 s3 m4 s4 m5 s5 m6
-    let track = v(x{$drive}_div.x{$latch}.track)
-    let hold = v(x{$drive}_div.x{$latch}.hold)
-    let tail = v(x{$drive}_div.x{$latch}.tail)
-    let out_p = v(x{$drive}_div.{$latch}_p)
-    let out_n = v(x{$drive}_div.{$latch}_n)
-    let worst = vecmax(window * ((track + hold + abs(track - hold)) / 2 - tail))
-    let vce = (vce + worst + abs(vce - worst)) / 2
-    let worst = vecmax(window * ((out_p + out_n + abs(out_p - out_n)) / 2 - (track + hold - abs(track - hold)) / 2))
+foreach k 1 2 3 4 5 6
+  foreach side p n
+    let worst = vecmax(window * (supply - v(xdrive_div.ck{$k}_{$side})))
     let vce = (vce + worst + abs(vce - worst)) / 2
   end
+end
 
-  * last slave, whose outputs are the divider's
-  let track = v(x{$drive}_div.xs6.track)
-  let hold = v(x{$drive}_div.xs6.hold)
-  let tail = v(x{$drive}_div.xs6.tail)
-  let out_p = v({$drive}_div_p)
-  let out_n = v({$drive}_div_n)
+foreach latch m1 s1 m2 s2 m3 s3 m4 s4 m5 s5 m6
+  let track = v(xdrive_div.x{$latch}.track)
+  let hold = v(xdrive_div.x{$latch}.hold)
+  let tail = v(xdrive_div.x{$latch}.tail)
+  let out_p = v(xdrive_div.{$latch}_p)
+  let out_n = v(xdrive_div.{$latch}_n)
   let worst = vecmax(window * ((track + hold + abs(track - hold)) / 2 - tail))
   let vce = (vce + worst + abs(vce - worst)) / 2
   let worst = vecmax(window * ((out_p + out_n + abs(out_p - out_n)) / 2 - (track + hold - abs(track - hold)) / 2))
   let vce = (vce + worst + abs(vce - worst)) / 2
 end
+
+* last slave, whose outputs are the divider's
+let track = v(xdrive_div.xs6.track)
+let hold = v(xdrive_div.xs6.hold)
+let tail = v(xdrive_div.xs6.tail)
+let out_p = v(drive_div_p)
+let out_n = v(drive_div_n)
+let worst = vecmax(window * ((track + hold + abs(track - hold)) / 2 - tail))
+let vce = (vce + worst + abs(vce - worst)) / 2
+let worst = vecmax(window * ((out_p + out_n + abs(out_p - out_n)) / 2 - (track + hold - abs(track - hold)) / 2))
+let vce = (vce + worst + abs(vce - worst)) / 2
 echo "vce_max_v = $&vce"
 
-* division ratio over ten output periods, the one farther from 64
+* division ratio over ten output periods
 * The converter's delay follows its bias for about 10 ns after TEST_EN rises,
 * so the window opens at 11 ns. The eleventh edge can come 27.1 ns later, so
 * the run is 39 ns long.
 let f_in = v(fin)[0]
-let threshold = v(dvdd_low)[0] / 2
-let ratio = 64
-let measured = 0
-foreach drive low high
-  let t_first = -1
-  let t_last = -1
-  meas tran t_first when v({$drive}_clk)=$&threshold rise=1 td=11n
-  meas tran t_last when v({$drive}_clk)=$&threshold rise=11 td=11n
-  if t_first > 11n & t_last > t_first
-    let ratio_drive = f_in * (t_last - t_first) / 10
-    echo "ratio_{$drive} $&ratio_drive"
-    if abs(ratio_drive - 64) >= abs(ratio - 64)
-      let ratio = ratio_drive
-    end
-    let measured = measured + 1
-  end
-end
-if measured = 2
+let threshold = v(dvdd_drive)[0] / 2
+let t_first = -1
+let t_last = -1
+meas tran t_first when v(drive_clk)=$&threshold rise=1 td=11n
+meas tran t_last when v(drive_clk)=$&threshold rise=11 td=11n
+if t_first > 11n & t_last > t_first
+  let ratio = f_in * (t_last - t_first) / 10
   echo "ratio = $&ratio"
 end
 
@@ -217,13 +178,13 @@ if abs(steer) > 0.05
 end
 
 * ITEST level of the 0.3 Vppd drive, dividing
-meas tran itest_v avg v(itest_low) from=11n to=39n
+meas tran itest_v avg v(itest_drive) from=11n to=39n
 echo "itest_v = $&itest_v"
 
 * supply currents of the 0.3 Vppd drive, off before TEST_EN and on while dividing
-meas tran vcc_off avg i(vvcc_low) from=0.2n to=0.5n
-meas tran vcc_on avg i(vvcc_low) from=11n to=39n
-meas tran dvdd_on avg i(vdvdd_low) from=11n to=39n
+meas tran vcc_off avg i(vvcc_drive) from=0.2n to=0.5n
+meas tran vcc_on avg i(vvcc_drive) from=11n to=39n
+meas tran dvdd_on avg i(vdvdd_drive) from=11n to=39n
 let vcc_off_ua = -vcc_off * 1e6
 let vcc_on_ma = -vcc_on * 1e3
 let dvdd_on_ua = -dvdd_on * 1e6

@@ -84,9 +84,10 @@ the divider and converter netlists with an operating point at ss_cold and a
      - The divider bench drove only 0.3 Vppd, while the buffer delivers up to
        about 2 Vppd.
      - medium
-     - The divider bench runs both drives. vce_max_v is the larger and ratio
-       the worse of the two.
-     - divider_vce and divider_mismatch rows
+     - The divider bench runs either drive (drive_vppd), 0.3 Vppd by default
+       and 2 Vppd where a row asks for it.
+     - divider_vce and divider_mismatch at 0.3 Vppd, divider_vce_large and
+       divider_ratio_large at 2 Vppd, every corner
    * - R9
      - Followers in front of data pairs leave the off transistor at about
        2 Vbe collector-emitter.

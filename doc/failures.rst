@@ -1085,3 +1085,15 @@ peak_oxide 1.488 and 1.025 V against 1.484 and 1.021 V), tune 442 s,
 upper 245 s and startup at ss_cold 274 s. Start-up at ss_cold came out at
 3.38 ns against 2.62 ns, under the 15 ns limit, because a slower noise
 source gives the first cycles less to grow from.
+
+Divider bench, one drive a run. Each run of the divider bench held three
+dividers: the 0.3 Vppd drive, the 2 Vppd drive and the copy without LO. The
+ten mismatch samples read only the small drive and the copy without LO, so
+the bench now takes its drive from the parameter drive_vppd (0.3 Vppd by
+default) and the rows at 2 Vppd (divider_vce_large, divider_ratio_large)
+run it at every corner. A `signoff sim` at tt of both drives took 168 CPU-s
+a run against 227 CPU-s for the three dividers together, with vce_max_v
+1.2136 V and ratio 63.994 at 0.3 Vppd and 1.2059 V and 63.995 at 2 Vppd
+(1.213 V and 63.994 before). The worst Vce at tt comes from the small drive.
+The bench then runs 16 times in CI instead of 13, at about 45 CPU-minutes
+against 74.
