@@ -10,7 +10,9 @@ drawn core and the readout after the first circuit, and U1 to U5 from a
 reading of the plan for the later work (harmonic shaping, the common-mode
 resonance, the amplitude detector and CI time). V1 to V6 come from a reading of
 the divider and converter netlists with an operating point at ss_cold and a
-14 ns transient at tt.
+14 ns transient at tt. W1 to W5 come from a reading of the plan for the
+detector's transfer, the band and amplitude modes, the drawn divider and the
+CI time.
 
 .. list-table::
    :header-rows: 1
@@ -336,12 +338,14 @@ the divider and converter netlists with an operating point at ss_cold and a
        mostly saw the converter settling (tens of ps, worth 0.3 in the
        ratio).
      - medium
-     - The ratio is read over ten output periods from 11 ns at both drives.
+     - The ratio is read over ten output periods from 11 ns.
        The converter settles sooner: its mirror input is 100 uA and its gate
        resistors are 12.5 kOhm, so the gates follow VB2 within about 8 ns of
        TEST_EN at tt and 12 ns at ss_cold. The run is 39 ns long (it was
-       25.5 ns) and simulates three copies.
-     - divider_mismatch (10 samples at tt); divider bench at every corner
+       25.5 ns) and simulates two copies, the dividing one and the one
+       without LO.
+     - divider_mismatch (10 samples at tt); divider_ratio_large at every
+       corner
    * - V4
      - ITEST sits about 2 V above ground (two stacked diodes), 0.25 V under
        VCC 2.25 V for whatever feeds it, and the benches fed it from ideal
@@ -384,3 +388,56 @@ the divider and converter netlists with an operating point at ss_cold and a
      - The kicks stay in the bench, and vce_max_v is read from 6.5 ns on,
        after they end.
      - divider_vce
+   * - W1
+     - The frequency rises with VTUNE, so with two bands the coverage rows
+       as first planned (the high-capacitance band at VTUNE 1.1 V for
+       coverage_low, the other band at 0.1 V for coverage_high) would read
+       about 23.2 and 22.9 GHz and fail at every corner.
+     - high
+     - coverage_low is to read the high-capacitance band at VTUNE 0.1 V and
+       coverage_high the other band at 1.1 V, with the bands' overlap as a
+       row of its own. The band pin is not built yet.
+     - the tune runs of both bands, with the band mode (later work)
+   * - W2
+     - A detector transfer fitted on sinusoids on VDD reads the real LO up to
+       20% high, because the LO's common-mode second harmonic lifts the
+       single-ended peaks, and the load coil's 4 to 5 mV DC drop sits
+       between the LO and the replica's bases.
+     - high
+     - The replica's bases take the LO's own DC level and common mode from
+       the midpoint of two 150 kOhm dividers on LO_P and LO_N. The transfer
+       is fitted once at tt on the detector_char bench, which drives the
+       drawn buffer and its load at the buffer's gates and prints the LO's
+       second-harmonic common mode beside each point.
+     - detector_transfer and detector_transfer_0p6 (every corner);
+       detector_accuracy and detector_accuracy_typ in the top runs;
+       detector_dead
+   * - W3
+     - Once crav_latch leaves the cells list, signoff finds no subcircuit
+       for it in crav_divider's own files, and the divider bench's probes
+       built from .control variables are not rewritten to an extraction's
+       names.
+     - high
+     - Not needed while the divider is a schematic. The drawn divider is to
+       name both files in its schematic key and write each probe out by
+       instance.
+     - the drawn divider (later work), its LVS and the divider rows on its
+       extraction
+   * - W4
+     - The varactors' oxide binds at ff with 1.32 V and -40 C (1.6275 V in
+       doc/crossings.rst), not at ff_hot, and CI never ran that case.
+     - medium
+     - A row of our own holds peak_oxide at the ff_hot corner at -40 C, both
+       VTUNE ends. The vco bench prints the gate-to-bulk voltage beside the
+       figure (gate_bulk_v), and the datasheet gives the reason it is not the
+       rated voltage.
+     - peak_oxide_cold_fast (vco bench)
+   * - W5
+     - Each top run had grown to 26 to 38 CPU-minutes, and `.ci/run` to 535
+       CPU-minutes on 8 cores.
+     - medium
+     - The top bench keeps the analog part's trtol, opens its window 8 ns
+       sooner, and the noise source steps every 5 ps. The divider's mismatch
+       samples carry one dividing copy. The longest top run is now about
+       15 CPU-minutes, and each cut and its saving is in doc/failures.rst.
+     - README (CI time); `.ci/run` wall time and CPU-minutes

@@ -143,9 +143,13 @@ Two commands set everything up and run it, from a clone of this repository:
 | `make count CORNER=tt VTUNE=0.6` | the main job: the whole circuit on transistors in test mode, printing the counter's code beside the count expected from the frequency measured on the same waveform |
 | `make test` | the tests: pytest, then `signoff run` on signoff/crav_core.toml (the drawn core), signoff/crav_buffer.toml (the drawn LO buffer) and signoff/crav.toml (every bench) |
 
-Each installs the Python packages it needs (numpy, scipy, matplotlib, pytest)
-and builds the counter for Icarus and the GDS of the core and the buffer first, so either works as
-the first command in a fresh clone. `make count` takes 18 to 30 minutes on one
+The Python packages (numpy, scipy, matplotlib, pytest) are installed into a
+virtual environment in build/venv, made from the system's own python3 (the
+Debian package python3-venv), and every make target runs with build/venv/bin
+first on PATH, so signoff's command benches use it too. Each command also
+builds the counter for Icarus and the GDS of the core and the buffer first,
+so either works as the first command in a fresh clone, whatever python3
+comes first on the caller's PATH. `make count` takes 13 to 20 minutes on one
 core and prints the simulated time every 2 ns; `make tune` and `make pn` print
 each bench point as it finishes. CI runs `.ci/run`, which also installs the
 system packages and prints `signoff/pending`.
@@ -164,7 +168,7 @@ Other targets:
 | Target | Job |
 |---|---|
 | `make tank K12=0.40 K13=0.30 K23=0.25` | the tank's three differential modes from a closed-form cubic, numpy.roots and an ngspice .ac, failing past 0.5% disagreement. The couplings in this example are the plan's first guess, not the tank as built; plain `make tank` uses the built couplings 0.50, 0.02 and 0.22 with the built coils (300, 315 and 70 pH) |
-| `make tune CORNER=ss VDD=1.08 T=-40` | frequency and amplitude over VTUNE 0.1 to 1.1 V, with a plot in build/make/tune/tune.png (about 12 minutes on one core); it sweeps VTUNE itself and refuses a VTUNE |
+| `make tune CORNER=ss VDD=1.08 T=-40` | frequency and amplitude over VTUNE 0.1 to 1.1 V, with a plot in build/make/tune/tune.png (about 7 minutes on one core); it sweeps VTUNE itself and refuses a VTUNE |
 | `make pn CORNER=tt VTUNE=0.6` | the phase-noise estimate at 1 MHz and its parts (without VTUNE, a search for 23 GHz; 7 to 11 minutes). At a given VTUNE the carrier is not at 23 GHz, so the phase_noise verdict is not printed |
 | `make pn-band CORNER=ss` | outside CI: the phase-noise estimate at eleven VTUNE points across the band, seven of them between 0.5 and 0.8 V where the band's middle lies (about 50 minutes on two cores) |
 | `make third-harmonic CORNER=tt` | outside CI: pn and vco benches on the extracted core with the tank as built and with its third mode moved to about 150 GHz (about 20 minutes on two cores) |
