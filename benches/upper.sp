@@ -19,6 +19,12 @@ Rtune VT VTUNE 50
 Vtest_en TEN 0 0
 Rtest_en TEN TEST_EN 1k
 
+* With the test path off the converter's bias diode carries only the leakage
+* of the divider's off sink, so NBIAS_C2C had no defined level at ss_cold and
+* the operating point fell back to a transient one. 1 TOhm to ground draws
+* about 1 pA through the diode and leaves the mirror off.
+Rnbias_c2c xdut.nbias_c2c 0 1e12
+
 Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK AMP_OUT AMP_REF crav
 
 * mixer-input model on each LO side

@@ -19,6 +19,12 @@ Rtune VT VTUNE 50
 Vtest_en TEN 0 0
 Rtest_en TEN TEST_EN 1k
 
+* With the test path off the converter's bias diode carries only the leakage
+* of the divider's off sink, so NBIAS_C2C had no defined level at ss_cold and
+* the operating point fell back to a transient one. 1 TOhm to ground draws
+* about 1 pA through the diode and leaves the mirror off.
+Rnbias_c2c xdut.nbias_c2c 0 1e12
+
 Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK AMP_OUT AMP_REF crav
 
 * mixer-input model on each LO side
@@ -74,17 +80,22 @@ if on_fundamental
   setplot tran1
 
   * gate oxide of the pair and the varactors, worst instant of the run
+  * The rating is gate to source and drain (Process Specification, Section
+  * 2.1). Gate to bulk is printed beside it, because the gate peaks while the
+  * channel is inverted and the depletion layer under it takes the rest.
   let vox_p = max(vecmax(abs(v(xdut.s_n) - v(xdut.d_p))), vecmax(abs(v(xdut.s_n) - v(xdut.xcore.tail))))
   let vox_n = max(vecmax(abs(v(xdut.s_p) - v(xdut.d_n))), vecmax(abs(v(xdut.s_p) - v(xdut.xcore.tail))))
   let vox_var = max(vecmax(abs(v(xdut.s_p) - v(vtune))), vecmax(abs(v(xdut.s_n) - v(vtune))))
   let peak_oxide_v = max(max(vox_p, vox_n), vox_var)
+  let gate_bulk_v = max(vecmax(abs(v(xdut.s_p))), vecmax(abs(v(xdut.s_n))))
+  echo gate_bulk_v = $&gate_bulk_v
+  echo peak_oxide_v = $&peak_oxide_v
 
   let lo_vppd = lo_pp
   let f0_ghz = f / 1e9
   echo lo_vppd = $&lo_vppd
   echo f0_ghz = $&f0_ghz
   echo v3_over_v1 = $v3_over_v1
-  echo peak_oxide_v = $&peak_oxide_v
 else
   echo oscillation missing or off the fundamental: no figures
 end

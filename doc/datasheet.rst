@@ -185,7 +185,21 @@ at the typical stdcell corner with vectorless activity), so the test path
 takes about 38.8 mW in all. Turning the test path on moves the frequency
 by 0.055%. The largest gate-oxide voltage of the pair and varactors is 1.60
 V at ff_hot and VTUNE 0.1 V, under the 1.65 V thin-oxide VGS limit of the
-IHP SG13G2 process specification (Section 2.1).
+IHP SG13G2 process specification (Section 2.1). The fast process binds
+cold, so the peak_oxide_cold_fast row runs ff_hot again at -40 C, where a
+`signoff sim` of the vco bench gave 1.632 V at VTUNE 0.1 V and 0.989 V at
+1.1 V (extracted core and buffer, commit after 63ee3c9).
+
+The process specification rates the thin oxide by gate-to-source voltage
+(Section 2.1) and gives no separate gate-to-bulk figure, while the kit's
+model cards flag VGB above 1.6 V in their safe-operating-area check. The
+gate of the pair and of the varactors peaks on the secondary's crest, when
+the channel under it is inverted and held at the source and drain level
+(the tail or VTUNE), so the oxide carries the gate-to-channel voltage and
+the depletion layer under the channel takes the rest. The vco bench
+therefore holds the gate-to-source and gate-to-drain voltages to 1.65 V
+and prints the gate-to-bulk peak beside them as gate_bulk_v. That peak is
+1.713 V at ff_hot and -40 C with VTUNE 0.1 V, and 1.52 V at ss_cold.
 
 Test path and readout
 ---------------------
