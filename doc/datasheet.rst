@@ -188,7 +188,7 @@ V at ff_hot and VTUNE 0.1 V, under the 1.65 V thin-oxide VGS limit of the
 IHP SG13G2 process specification (Section 2.1). The fast process binds
 cold, so the peak_oxide_cold_fast row runs ff_hot again at -40 C, where a
 `signoff sim` of the vco bench gave 1.632 V at VTUNE 0.1 V and 0.989 V at
-1.1 V (extracted core and buffer, commit after 63ee3c9).
+1.1 V (extracted core and buffer, at 1f7b205).
 
 The process specification rates the thin oxide by gate-to-source voltage
 (Section 2.1) and gives no separate gate-to-bulk figure, while the kit's
