@@ -1097,3 +1097,28 @@ a run against 227 CPU-s for the three dividers together, with vce_max_v
 (1.213 V and 63.994 before). The worst Vce at tt comes from the small drive.
 The bench then runs 16 times in CI instead of 13, at about 45 CPU-minutes
 against 74.
+
+Operating points of tune, vco and upper through the transient fallback
+-----------------------------------------------------------------------
+
+signoff noted that the tune, vco and upper benches reached their operating
+point only through ngspice's transient fallback. All three hold the whole
+circuit with TEST_EN low, and then the converter's bias diode (NBIAS_C2C)
+carries nothing but the leakage of the divider's off sink, so its level was
+undefined. The benches now tie NBIAS_C2C to ground through 1 TOhm, which
+draws about 1 pA and leaves the mirror off. A `signoff sim` of the vco bench
+at ss_cold and at ff_hot with -40 C then reached its operating point by gmin
+stepping alone (run.log of each run), with lo_swing 0.963 and 0.824 V and
+peak_oxide 1.346 and 1.088 V at ss_cold. The tune and upper benches carry
+the same circuit and were not rerun separately.
+
+Oxide: gate to bulk over the kit's flag
+---------------------------------------
+
+With the gate-to-bulk voltage counted in the vco bench's oxide figure,
+ff_hot at -40 C gave 1.713 V at VTUNE 0.1 V and 1.692 V at 1.1 V, over
+1.65 V, while gate to source and drain gave 1.632 and 0.989 V. The process
+specification rates the thin oxide by VGS (Section 2.1), and the secondary
+crests while the channel is inverted, so the figure holds gate to source
+and drain, and gate_bulk_v is printed beside it. The datasheet gives the
+reasoning and the gate-to-bulk peak.
