@@ -1122,3 +1122,19 @@ specification rates the thin oxide by VGS (Section 2.1), and the secondary
 crests while the channel is inverted, so the figure holds gate to source
 and drain, and gate_bulk_v is printed beside it. The datasheet gives the
 reasoning and the gate-to-bulk peak.
+
+Top bench, a looser reltol: not adopted. Runs of the top bench at tt with
+VTUNE 0.6 V, otherwise as above, gave:
+
+=========  =========  ===============  ==========  ====
+reltol     CPU-min    frequency        LO          code
+=========  =========  ===============  ==========  ====
+1e-4       13.7       22.193 GHz       1.013 Vppd  11
+2e-4       10.6       22.145 GHz       0.994 Vppd  11
+3e-4       10.6       22.114 GHz       0.978 Vppd  11
+1e-3       4.5        21.664 GHz       0.871 Vppd  10
+=========  =========  ===============  ==========  ====
+
+The code follows the frequency measured on the same waveform in every
+case, but the oscillator itself moves by 0.2% at 2e-4 and 2.4% at 1e-3, so
+the bench keeps 1e-4. The two middle runs shared the machine with each other.
