@@ -41,7 +41,7 @@ tank: deps
 	$(PYTHON) -m crav.tank --k12 $(K12) --k13 $(K13) --k23 $(K23)
 
 tune: deps $(LAYOUTS)
-	@echo "make tune: the tune bench at $(CORNER), 11 VTUNE points, about 7 minutes on one core"
+	@echo "make tune: the tune bench at $(CORNER), 6 VTUNE points, about 4 minutes on one core"
 	$(RUN) tune --corner $(CORNER) --vdd "$(VDD)" --temp "$(T)" --vtune "$(VTUNE)"
 	$(PYTHON) -m crav.plot tune build/make/tune/spec build/make/tune/tune.png
 

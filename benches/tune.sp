@@ -50,7 +50,7 @@ set f_max = 0
 set all_good = 1
 echo vtune_v f_ghz drain_vppd lo_vppd > tune.data
 
-foreach v 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1
+foreach v 0.1 0.3 0.5 0.7 0.9 1.1
   alterparam vt=$v
   reset
   tran 0.5p 3n 0 0.5p

@@ -1138,3 +1138,10 @@ reltol     CPU-min    frequency        LO          code
 The code follows the frequency measured on the same waveform in every
 case, but the oscillator itself moves by 0.2% at 2e-4 and 2.4% at 1e-3, so
 the bench keeps 1e-4. The two middle runs shared the machine with each other.
+
+Tune bench, six points. The tune bench ran eleven VTUNE points of 3 ns
+each, one after the other, about 442 CPU-s at tt. The coverage rows read
+the ends, and the curve rises steadily between them (tune.data of every
+run so far), so it now runs every 0.2 V from 0.1 to 1.1 V. That saves about
+45% of the bench, some 10 CPU-minutes over the three corners. The model's
+own tuning curve (make model-records) keeps its 101 points.

@@ -168,7 +168,7 @@ Other targets:
 | Target | Job |
 |---|---|
 | `make tank K12=0.40 K13=0.30 K23=0.25` | the tank's three differential modes from a closed-form cubic, numpy.roots and an ngspice .ac, failing past 0.5% disagreement. The couplings in this example are the plan's first guess, not the tank as built; plain `make tank` uses the built couplings 0.50, 0.02 and 0.22 with the built coils (300, 315 and 70 pH) |
-| `make tune CORNER=ss VDD=1.08 T=-40` | frequency and amplitude over VTUNE 0.1 to 1.1 V, with a plot in build/make/tune/tune.png (about 7 minutes on one core); it sweeps VTUNE itself and refuses a VTUNE |
+| `make tune CORNER=ss VDD=1.08 T=-40` | frequency and amplitude over VTUNE 0.1 to 1.1 V, with a plot in build/make/tune/tune.png (about 4 minutes on one core); it sweeps VTUNE itself and refuses a VTUNE |
 | `make pn CORNER=tt VTUNE=0.6` | the phase-noise estimate at 1 MHz and its parts (without VTUNE, a search for 23 GHz; 7 to 11 minutes). At a given VTUNE the carrier is not at 23 GHz, so the phase_noise verdict is not printed |
 | `make pn-band CORNER=ss` | outside CI: the phase-noise estimate at eleven VTUNE points across the band, seven of them between 0.5 and 0.8 V where the band's middle lies (about 50 minutes on two cores) |
 | `make third-harmonic CORNER=tt` | outside CI: pn and vco benches on the extracted core with the tank as built and with its third mode moved to about 150 GHz (about 20 minutes on two cores) |
