@@ -21,6 +21,12 @@ Rtune VT VTUNE 50
 Vtest_en TEN 0 0
 Rtest_en TEN TEST_EN 1k
 
+* With the test path off the converter's bias diode carries only the leakage
+* of the divider's off sink, so NBIAS_C2C had no defined level at ss_cold and
+* the operating point fell back to a transient one. 1 TOhm to ground draws
+* about 1 pA through the diode and leaves the mirror off.
+Rnbias_c2c xdut.nbias_c2c 0 1e12
+
 Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK AMP_OUT AMP_REF crav
 
 * mixer-input model on each LO side
@@ -44,7 +50,7 @@ set f_max = 0
 set all_good = 1
 echo vtune_v f_ghz drain_vppd lo_vppd > tune.data
 
-foreach v 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1
+foreach v 0.1 0.3 0.5 0.7 0.9 1.1
   alterparam vt=$v
   reset
   tran 0.5p 3n 0 0.5p

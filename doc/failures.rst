@@ -1159,3 +1159,63 @@ peak_oxide 1.488 and 1.025 V against 1.484 and 1.021 V), tune 442 s,
 upper 245 s and startup at ss_cold 274 s. Start-up at ss_cold came out at
 3.38 ns against 2.62 ns, under the 15 ns limit, because a slower noise
 source gives the first cycles less to grow from.
+
+Divider bench, one drive a run. Each run of the divider bench held three
+dividers: the 0.3 Vppd drive, the 2 Vppd drive and the copy without LO. The
+ten mismatch samples read only the small drive and the copy without LO, so
+the bench now takes its drive from the parameter drive_vppd (0.3 Vppd by
+default) and the rows at 2 Vppd (divider_vce_large, divider_ratio_large)
+run it at every corner. A `signoff sim` at tt of both drives took 168 CPU-s
+a run against 227 CPU-s for the three dividers together, with vce_max_v
+1.2136 V and ratio 63.994 at 0.3 Vppd and 1.2059 V and 63.995 at 2 Vppd
+(1.213 V and 63.994 before). The worst Vce at tt comes from the small drive.
+The bench then runs 16 times in CI instead of 13, at about 45 CPU-minutes
+against 74.
+
+Operating points of tune, vco and upper through the transient fallback
+-----------------------------------------------------------------------
+
+signoff noted that the tune, vco and upper benches reached their operating
+point only through ngspice's transient fallback. All three hold the whole
+circuit with TEST_EN low, and then the converter's bias diode (NBIAS_C2C)
+carries nothing but the leakage of the divider's off sink, so its level was
+undefined. The benches now tie NBIAS_C2C to ground through 1 TOhm, which
+draws about 1 pA and leaves the mirror off. A `signoff sim` of the vco bench
+at ss_cold and at ff_hot with -40 C then reached its operating point by gmin
+stepping alone (run.log of each run), with lo_swing 0.963 and 0.824 V and
+peak_oxide 1.346 and 1.088 V at ss_cold. The tune and upper benches carry
+the same circuit and were not rerun separately.
+
+Oxide: gate to bulk over the kit's flag
+---------------------------------------
+
+With the gate-to-bulk voltage counted in the vco bench's oxide figure,
+ff_hot at -40 C gave 1.713 V at VTUNE 0.1 V and 1.692 V at 1.1 V, over
+1.65 V, while gate to source and drain gave 1.632 and 0.989 V. The process
+specification rates the thin oxide by VGS (Section 2.1), and the secondary
+crests while the channel is inverted, so the figure holds gate to source
+and drain, and gate_bulk_v is printed beside it. The datasheet gives the
+reasoning and the gate-to-bulk peak.
+
+Top bench, a looser reltol: not adopted. Runs of the top bench at tt with
+VTUNE 0.6 V, otherwise as above, gave:
+
+=========  =========  ===============  ==========  ====
+reltol     CPU-min    frequency        LO          code
+=========  =========  ===============  ==========  ====
+1e-4       13.7       22.193 GHz       1.013 Vppd  11
+2e-4       10.6       22.145 GHz       0.994 Vppd  11
+3e-4       10.6       22.114 GHz       0.978 Vppd  11
+1e-3       4.5        21.664 GHz       0.871 Vppd  10
+=========  =========  ===============  ==========  ====
+
+The code follows the frequency measured on the same waveform in every
+case, but the oscillator itself moves by 0.2% at 2e-4 and 2.4% at 1e-3, so
+the bench keeps 1e-4. The two middle runs shared the machine with each other.
+
+Tune bench, six points. The tune bench ran eleven VTUNE points of 3 ns
+each, one after the other, about 442 CPU-s at tt. The coverage rows read
+the ends, and the curve rises steadily between them (tune.data of every
+run so far), so it now runs every 0.2 V from 0.1 to 1.1 V. That saves about
+45% of the bench, some 10 CPU-minutes over the three corners. The model's
+own tuning curve (make model-records) keeps its 101 points.
