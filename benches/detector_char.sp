@@ -22,12 +22,13 @@ Rtest_en TEN TEST_EN 1k
 * drive envelope
 Venv ENV 0 PWL(0 {a1} 12n {a1} 12.05n {a2} 14n {a2} 14.05n {a3} 16n {a3} 16.05n {a4}
 + 18n {a4} 18.05n {a5} 20n {a5} 20.05n {a6})
-* The core's drains carry a common-mode second harmonic of 0.23 times their
-* differential peak, leading by 19 degrees (vco bench at tt, VTUNE 0.6 V).
-* The buffer passes it to the LO, where it lifts the peaks that the followers
-* see by about a fifth, so the drive carries it too. cm2_ratio is taken on
-* one side's amplitude, which is half the differential peak.
-.param cm2_ratio=0.467 cm2_phase=0.333
+* The core's drains carry a common-mode second harmonic, which the buffer
+* passes to the LO, where it lifts the peaks that the followers see. It was
+* 0.23 times the differential drain peak at tt with VTUNE 0.6 V and 0.11 at
+* ff_hot with VTUNE 0.1 V (vco deck), leading by about 19 degrees, so the
+* drive carries the middle of that range, 0.17. cm2_ratio is taken on one
+* side's amplitude, which is half the differential peak.
+.param cm2_ratio=0.345 cm2_phase=0.333
 Bdrive_p IN_P 0 V = {vdd} + v(ENV) * (sin(2 * pi * {f_lo} * time) + {cm2_ratio} * cos(4 * pi * {f_lo} * time + {cm2_phase}))
 Bdrive_n IN_N 0 V = {vdd} - v(ENV) * (sin(2 * pi * {f_lo} * time) - {cm2_ratio} * cos(4 * pi * {f_lo} * time + {cm2_phase}))
 

@@ -19,9 +19,10 @@ IDEALITY = 1.0
 
 # Fitted once at tt and never per corner. The replica's offset shows alone
 # without the core's common mode in the drive (detector_char at 5255d1d), and
-# the swing factor with it (detector_char at dcb4996).
+# the swing factor with the middle of the oscillator's common mode in the
+# drive (detector_char at tt, benches/detector_char.sp cm2_ratio 0.345).
 SINK_RATIO = 1.6092
-SWING_FACTOR = 1.1878
+SWING_FACTOR = 1.1275
 
 VPPD_MAX = 4.0
 
