@@ -253,21 +253,21 @@ exponential followers on one node into a fixed sink give
     AMP_OUT - AMP_REF = n Vt ln I0(k Vppd / (4 n Vt)) + n Vt ln r
 
 with I0 the modified Bessel function of order zero, Vt = kT/q at the die
-temperature, n = 1, k = 1.1878 and r = 1.6092. Both were fitted once at tt
+temperature, n = 1, k = 1.1275 and r = 1.6092. Both were fitted once at tt
 on the detector_char bench (extracted buffer and load, detector schematic)
 and are held at every corner and temperature. r is the replica's offset, the
 drawn sink ratio of 1.5 together with its small base-current drop through
 the dividers. It shows alone when the drive carries no common mode, so it
 was fitted with k on such a run (commit 5255d1d), and it matches the
 dead-LO reading at tt (12.2 mV against 12.3 mV). k was then fitted alone
-with the drive described below (commit dcb4996). k above 1 is the lift of
-each side's peaks by the LO's common-mode second harmonic. Fitting k and r
+with the drive described below (detector_char at tt, ``signoff sim`` at
+730d725). k above 1 is the lift of each side's peaks by the LO's common-mode second harmonic. Fitting k and r
 together on that drive put part of the lift into r, and a dead LO, which has
 no common mode, then read 0.11 Vppd at ff_hot. The tester knows its
 temperature but not the process corner, so the transfer takes the
 temperature alone. It is inverted numerically, for example with
 
-    python3 -m crav.detector vppd --amp 0.1423 --temp 27
+    python3 -m crav.detector vppd --amp 0.1339 --temp 27
 
 which prints 0.6 Vppd. A reading at or under n Vt ln r (12.3 mV at 27 C) is a
 dead LO and reads 0. The table gives the reading for a few swings.
@@ -275,9 +275,9 @@ dead LO and reads 0. The table gives the reading for a few swings.
 ==========  ========  ========  ========  ========  ========  ========
 Temp.       dead LO   0.4 Vppd  0.6 Vppd  0.8 Vppd  1.0 Vppd  1.2 Vppd
 ==========  ========  ========  ========  ========  ========  ========
--40 C       9.6 mV    92.5 mV   147.6 mV  204.1 mV  261.2 mV  318.7 mV
-27 C        12.3 mV   88.4 mV   142.3 mV  197.8 mV  254.2 mV  311.2 mV
-105 C       15.5 mV   84.6 mV   136.9 mV  191.4 mV  247.0 mV  303.3 mV
+-40 C       9.6 mV    87.0 mV   139.1 mV  192.5 mV  246.6 mV  301.1 mV
+27 C        12.3 mV   83.1 mV   133.9 mV  186.4 mV  239.8 mV  293.8 mV
+105 C       15.5 mV   79.5 mV   128.7 mV  180.2 mV  232.8 mV  286.1 mV
 ==========  ========  ========  ========  ========  ========  ========
 
 Near zero the reading grows with the square of the swing, so a small offset
@@ -287,48 +287,50 @@ reads as a sizeable swing. 3 mV over the dead-LO level reads about
 The detector_char bench drives the drawn buffer at its gates with 23 GHz
 sines in six steps and loads LO_P and LO_N with the load coil, the detector
 and the mixer-input model. The core's drains carry a common-mode second
-harmonic of 0.23 times their differential peak, leading by 19 degrees (a
-hand-run copy of the vco deck at tt, VTUNE 0.6 V), and the drive carries the
-same, so the LO's second-harmonic common mode is 27 to 83 mV over the steps,
-as in the oscillator. Each step's Vppd is inferred through the transfer. At
-tt the steps give 0.40 to 1.15 Vppd, at ss_cold 0.39 to 1.11 Vppd and at
-ff_hot 0.35 to 1.04 Vppd, because the buffer's gain moves with the corner.
-The error at 0.6 Vppd is interpolated between the two steps around it. The
-runs below were made with ``signoff sim`` at commit f1bbd3d.
+harmonic that lifts each LO side's peak. A hand-run copy of the vco deck
+gave 0.23 times the differential drain peak at tt and VTUNE 0.6 V and 0.11
+at ff_hot and VTUNE 0.1 V, leading by about 19 degrees, and the drive
+carries the middle of that range, 0.17, so the LO's second-harmonic common
+mode is 20 to 61 mV over the steps. Each step's Vppd is inferred through
+the transfer. At tt the steps give 0.40 to 1.17 Vppd, at ss_cold 0.39 to
+1.13 Vppd and at ff_hot 0.36 to 1.05 Vppd, because the buffer's gain moves
+with the corner. The error at 0.6 Vppd is interpolated between the two steps around it. The
+runs below were made with ``signoff sim`` at 730d725.
 
 ============================  =========  =========  =========  ==========================
 Figure                        tt         ss_cold    ff_hot     Run and view
 ============================  =========  =========  =========  ==========================
-detector_transfer, worst      3.54 %     3.10 %     9.60 %     detector_char, extracted
+detector_transfer, worst      2.75 %     2.44 %     7.91 %     detector_char, extracted
                                                                buffer
-detector_transfer_0p6         1.52 %     1.30 %     6.78 %     detector_char, extracted
+detector_transfer_0p6         1.17 %     1.14 %     5.76 %     detector_char, extracted
                                                                buffer
 detector_dead                 0 Vppd     0 Vppd     0 Vppd     detector, extracted core
                                                                and buffer
-detector_accuracy_typ         2.78 %                           top at VTUNE 0.6 V, extracted
+detector_accuracy_typ         2.42 %                           top at VTUNE 0.6 V, extracted
                                                                core and buffer
-detector_accuracy             0.09 %                12.3 %     top at VTUNE 1.1 V (tt) and
+detector_accuracy             5.44 %                7.59 %     top at VTUNE 1.1 V (tt) and
                                                                0.1 V (ff_hot), extracted
                                                                core and buffer
 ============================  =========  =========  =========  ==========================
 
 The detector is a schematic in every one of these runs. At ff_hot every step
-reads low, by 9.6% at 0.35 Vppd and 4.3% at 1.04 Vppd, so that corner has
+reads low, by 7.9% at 0.36 Vppd and 2.8% at 1.05 Vppd, so that corner has
 the least margin. With IREF off, AMP_OUT - AMP_REF was 12.2 mV at tt,
-9.5 mV at ss_cold and 15.2 mV at ff_hot, each just
-under that temperature's dead-LO level. The detector_accuracy row scores
-the same transfer in the top bench's runs at both VTUNE ends and every
-corner, which it was never fitted on, against the LO's max - min over the
-counting window. The top runs above hold the circuit and decks of f1bbd3d.
-At tt and VTUNE 0.6 V the LO was 1.0015 Vppd and the transfer read
-0.9736 Vppd. At tt and VTUNE 1.1 V the LO was 0.8250 Vppd and the transfer
-read 0.8257 Vppd. At ff_hot and VTUNE 0.1 V the LO was 0.8180 Vppd and the
-transfer read 0.7175 Vppd, 12.3% low, so detector_accuracy is missed
-there. The followers see each side's peak, which the LO's common mode lifts
-by about 20% of a quarter of the swing at tt and VTUNE 0.6 V but only 7 to
-8% at ff_hot and VTUNE 0.1 V (doc/failures.rst), and one transfer cannot
-follow both. The other top runs of the row have not been made with this
-transfer.
+9.5 mV at ss_cold and 15.2 mV at ff_hot, each just under that
+temperature's dead-LO level. The detector_accuracy row scores the same
+transfer in the top bench's runs at both VTUNE ends and every corner, which
+it was never fitted on, against the LO's max - min over the counting
+window. The three top runs above were made at f1bbd3d, whose circuit and
+decks are those of this transfer, and their AMP_OUT - AMP_REF was read
+again through it. At tt and VTUNE 0.6 V the LO was 1.0015 Vppd and the
+transfer reads 1.0257 Vppd, at tt and VTUNE 1.1 V 0.8250 against 0.8699
+Vppd, and at ff_hot and VTUNE 0.1 V 0.8180 against 0.7559 Vppd. The
+followers see each side's peak, which the LO's common mode lifts by about
+20% of a quarter of the swing at tt and VTUNE 0.6 V but only 7 to 8% at
+ff_hot and VTUNE 0.1 V (doc/failures.rst). A transfer fitted at the middle
+of that range keeps both within 10%, with the least margin at ff_hot and
+VTUNE 0.1 V. The other top runs of the row were not made before the
+sign-off run.
 
 The one gain used before (G = 4.51, fitted on the top runs at 0.79 Vppd and
 more) read about 16% low at 0.6 Vppd at tt, because the followers' shortfall

@@ -1017,23 +1017,33 @@ ff_hot. So r stays at 1.6092, from the run without common mode, and k alone
 is fitted on the new drive (k = 1.1878, f1bbd3d). The datasheet gives the
 figures of that transfer.
 
-Detector: accuracy at ff_hot and VTUNE 0.1 V, not mended
----------------------------------------------------------
+Detector: accuracy at ff_hot and VTUNE 0.1 V
+---------------------------------------------
 
 With the transfer of f1bbd3d (k = 1.1878, r = 1.6092), the top run at
 ff_hot and VTUNE 0.1 V read 0.7175 Vppd against an LO of 0.8180 Vppd, 12.3%
 low against 10% in detector_accuracy (``signoff sim``, extracted core and
 buffer, detector schematic). The same transfer read the top run at tt and
 VTUNE 0.6 V 2.8% low. Two parts add up there. detector_char at ff_hot
-already reads 5 to 6% low near 0.8 Vppd with the common mode of tt in its
+already read 5 to 6% low near 0.8 Vppd with the common mode of tt in its
 drive. And the common mode itself is smaller at that point. A hand-run copy
 of the vco deck at ff_hot and VTUNE 0.1 V (4 ns, 49733cd) gave the drains a
 common-mode second harmonic of 0.11 times their differential peak, against
 0.23 at tt and VTUNE 0.6 V, and each LO side's peak 1.07 to 1.08 times a
 quarter of the differential swing, against 1.19 to 1.20. A transfer fitted
-on one common mode cannot hold both, because the followers see the
-single-ended peaks. A detector that rejects the LO's common mode is needed,
-and none was tried.
+on one common mode cannot hold both exactly, because the followers see the
+single-ended peaks.
+
+Fix: the characterisation drive carries the middle of that range, 0.17 of
+the differential drain peak (730d725), and k alone was refitted at tt on
+it (k = 1.1275, r held). detector_char then gave a worst error of 2.75,
+2.44 and 7.91% at tt, ss_cold and ff_hot (1.17, 1.14 and 5.76% at
+0.6 Vppd), and every dead-LO run still read 0. The three top runs of
+f1bbd3d, whose circuit and decks are unchanged, read through the new
+transfer: 2.42% high at tt and VTUNE 0.6 V, 5.44% high at tt and VTUNE
+1.1 V, and 7.59% low at ff_hot and VTUNE 0.1 V. The other three top points
+were first run in the sign-off run. A detector that rejects the LO's
+common mode would remove the spread, and none was tried.
 
 Modes bench: operating point with IREF at zero at ss_cold
 ---------------------------------------------------------
