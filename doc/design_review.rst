@@ -404,11 +404,13 @@ CI time.
        single-ended peaks, and the load coil's 4 to 5 mV DC drop sits
        between the LO and the replica's bases.
      - high
-     - The replica's bases take the LO's own DC level and common mode from
-       the midpoint of two 150 kOhm dividers on LO_P and LO_N. The transfer
-       is fitted once at tt on the detector_char bench, which drives the
-       drawn buffer and its load at the buffer's gates and prints the LO's
-       second-harmonic common mode beside each point.
+     - The replica's bases take the LO's own DC level from the midpoint of
+       two 150 kOhm dividers on LO_P and LO_N, whose filtering leaves the
+       second harmonic out, and its collectors sit on DVDD. The transfer is
+       fitted once at tt on the detector_char bench, which drives the drawn
+       buffer and its load at the buffer's gates with the middle of the
+       core's common-mode second harmonic over the corners and band, and
+       prints the LO's second-harmonic common mode beside each point.
      - detector_transfer and detector_transfer_0p6 (every corner);
        detector_accuracy and detector_accuracy_typ in the top runs;
        detector_dead
