@@ -1,11 +1,15 @@
-CRAV divider and converter at 26 GHz, driven at drive_vppd and with no LO
+CRAV divider and converter at 26 GHz, driven at drive_vppd, or with no LO at drive_vppd 0
 .include $ROOT/spice/crav_divider.sp
 
-.param fin=26g kick=10u
+.param fin=26g
 * 0.3 Vppd is the smallest LO the divider must take, and the rows at 2 Vppd
-* give the largest. One drive a run keeps the mismatch samples, which read
-* only the small drive, at two dividers.
+* give the largest. drive_vppd 0 is the case without LO, whose inputs sit at
+* the buffer's drain level through 50 Ohm. One divider a run, so the case
+* without LO, in which nothing switches, runs alone with long steps. It has
+* no latch kick: the kick would set each latch's side, and this case asks
+* what the input stage's offset alone does.
 .param drive_vppd=0.3
+.param kick={drive_vppd > 0 ? 10u : 0}
 * With every sink off at t = 0 the operating point needs more than the default
 * 100 iterations in the cold, and ngspice would otherwise fall back to a
 * transient operating point without saying so in the figures.
@@ -27,7 +31,6 @@ Vtest_en TEST_EN 0 pwl(0 0 0.5n 0 0.55n {vdd})
 * A pMOS mirror on VCC feeding ITEST stopped the operating point of mismatch
 * samples at tt, so the references are ideal.
 Itest_drive 0 ITEST_DRIVE 100u
-Itest_none 0 ITEST_NONE 100u
 
 * LO stand-in, 50 Ohm a side at the buffer's 1.2 V drain level
 Vlo_drive_p LO_DRIVE_PS 0 dc 1.2 sin(1.2 {drive_vppd/4} {fin} 0 0 0)
@@ -35,10 +38,8 @@ Vlo_drive_n LO_DRIVE_NS 0 dc 1.2 sin(1.2 {drive_vppd/4} {fin} 0 0 180)
 Rlo_drive_p LO_DRIVE_PS LO_DRIVE_P 50
 Rlo_drive_n LO_DRIVE_NS LO_DRIVE_N 50
 
-* no LO, inputs held at the buffer's drain level
-Vlo_none LO_NONE_S 0 1.2
-Rlo_none_p LO_NONE_S LO_NONE_P 50
-Rlo_none_n LO_NONE_S LO_NONE_N 50
+* the drive level, read by the measures below
+Vdrive_level DRIVE_LEVEL 0 {drive_vppd}
 
 * LO drive
 Xdrive_div LO_DRIVE_P LO_DRIVE_N DRIVE_DIV_P DRIVE_DIV_N DRIVE_NBIAS ITEST_DRIVE TEST_EN VCC_DRIVE 0 crav_divider
@@ -48,16 +49,6 @@ Cw_drive_n DRIVE_DIV_N 0 10f
 Cw_drive_clk DRIVE_CLK 0 10f
 * counter clock pin, the kit's clock buffer
 Xdrive_pin DRIVE_PIN DRIVE_CLK DVDD_DRIVE 0 sg13g2_buf_1
-
-* no LO, which must give no divided edge
-Vvcc_none VCC_NONE 0 {vcc}
-Vdvdd_none DVDD_NONE 0 {vdd}
-Xnone_div LO_NONE_P LO_NONE_N NONE_DIV_P NONE_DIV_N NONE_NBIAS ITEST_NONE TEST_EN VCC_NONE 0 crav_divider
-Xnone_c2c NONE_DIV_P NONE_DIV_N NONE_CLK NONE_NBIAS DVDD_NONE 0 crav_c2c
-Cw_none_p NONE_DIV_P 0 10f
-Cw_none_n NONE_DIV_N 0 10f
-Cw_none_clk NONE_CLK 0 10f
-Xnone_pin NONE_PIN NONE_CLK DVDD_NONE 0 sg13g2_buf_1
 
 * latch start
 * Each latch output pair gets 10 uA towards Q_P high from TEST_EN's rise until
@@ -81,7 +72,7 @@ Ikick_drive_s6 DRIVE_DIV_N DRIVE_DIV_P pwl(0 0 0.5n 0 0.55n {kick} 6n {kick} 6.0
 set num_threads=1
 save v(fin) v(test_en) v(vcc_drive) v(dvdd_drive) i(vvcc_drive) i(vdvdd_drive)
 save v(drive_clk) v(drive_div_p) v(drive_div_n)
-save v(none_clk) v(xnone_div.cka_p) v(xnone_div.cka_n) v(itest_drive) v(itest_none)
+save v(drive_level) v(itest_drive)
 save v(xdrive_div.cka_p) v(xdrive_div.cka_n) v(xdrive_div.tail_in)
 foreach k 1 2 3 4 5 6
   save v(xdrive_div.ck{$k}_p) v(xdrive_div.ck{$k}_n)
@@ -152,10 +143,10 @@ if t_first > 11n & t_last > t_first
   echo "ratio = $&ratio"
 end
 
-* no LO: rising DIV_CLK edges from 11 ns to the end
-* A copy whose input stage is off would give none as well, so the count is
+* no LO (drive_vppd 0): rising DIV_CLK edges from 11 ns to the end
+* A divider whose input stage is off would give none as well, so the count is
 * printed only when the stage is biased and steered by its offset.
-let none_steer = v(xnone_div.cka_p) - v(xnone_div.cka_n)
+let none_steer = v(xdrive_div.cka_p) - v(xdrive_div.cka_n)
 meas tran steer avg none_steer from=11n to=39n
 echo "no_lo_steer_v $&steer"
 let edges = 0
@@ -163,7 +154,7 @@ let counting = 1
 while counting
   let t_edge = -1
   let k = edges + 1
-  meas tran t_edge when v(none_clk)=$&threshold rise=$&k td=11n
+  meas tran t_edge when v(drive_clk)=$&threshold rise=$&k td=11n
   if t_edge > 11n
     let edges = edges + 1
   else
@@ -173,7 +164,7 @@ while counting
     let counting = 0
   end
 end
-if abs(steer) > 0.05
+if v(drive_level)[0] < 1e-6 & abs(steer) > 0.05
   echo "no_lo_edges = $&edges"
 end
 

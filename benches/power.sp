@@ -38,7 +38,7 @@ Cclk DIV_CLK 0 5f
 
 .control
 set num_threads=1
-tran 0.25p 21n 0 0.25p
+tran 1p 21n 0 1p
 
 let vd = v(xdut.d_p) - v(xdut.d_n)
 

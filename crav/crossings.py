@@ -28,6 +28,9 @@ class Target:
     high: float | None = None
     row: str = ""
     close: float = 0.0
+    # the sweep point whose run prints the figure; None for every run at a
+    # point that no other target of the bench names
+    point: str | None = None
 
     def met(self, value):
         if self.low is not None and value < self.low:
@@ -70,7 +73,7 @@ TARGETS = {
     "divider": (
         Target("vce_max_v", "V", high=1.5, row="divider_vce", close=0.05),
         Target("ratio", "", low=63.9, high=64.1, row="divider_mismatch", close=0.01),
-        Target("no_lo_edges", "", high=0, row="no_lo_silent"),
+        Target("no_lo_edges", "", high=0, row="no_lo_silent", point="drive_vppd_0"),
     ),
     "startup": (Target("t90_ns", "ns", high=15, row="startup", close=1),),
 }
@@ -90,6 +93,14 @@ JOBS = (
     + [("startup", "ss_hot")]
     + [("tune", corner) for corner in PROCESS + PASSIVES]
 )
+
+def targets_at(bench, label):
+    """The targets whose figures the run at sweep point label prints."""
+    named = {target.point for target in TARGETS[bench] if target.point is not None}
+    if label in named:
+        return [target for target in TARGETS[bench] if target.point == label]
+    return [target for target in TARGETS[bench] if target.point is None]
+
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -132,9 +143,9 @@ def read_job(out, bench, corner):
     folders = run_folders(out / "spec" / bench, corner)
     if not folders:
         raise FigureError(f"no run of {bench} at {corner} under {out}")
-    names = [target.figure for target in TARGETS[bench]]
     runs = []
     for label, folder in folders:
+        names = [target.figure for target in targets_at(bench, label)]
         # a bench's post script prints its figures into post.log
         logs = [log for log in (folder / "run.log", folder / "post.log") if log.exists()]
         texts = [log.read_text(errors="replace") for log in logs]
@@ -264,7 +275,7 @@ def collect(out, jobs):
                 misses.append(f"The {bench} bench at {corner}{' ' + label if label else ''} gave no "
                               f"figures ({figures}).")
                 continue
-            for target in TARGETS[bench]:
+            for target in targets_at(bench, label):
                 value = figures[target.figure]
                 verdict = "met" if target.met(value) else "missed"
                 if target.low is None and target.high is None:

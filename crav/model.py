@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import astuple, dataclass, fields
 from pathlib import Path
 
@@ -16,10 +17,14 @@ from crav import pn, spice, wave
 KNOTS = (0.1, 0.3, 0.5, 0.7, 0.9, 1.1)
 BETWEEN = (0.2, 0.4, 0.6, 0.8, 1.0)
 SOURCE = spice.ROOT / "model" / "crav_vco.va"
-STOP = 3e-9
+# The LO is within 0.2% of its final swing by 2 ns at each corner with VTUNE
+# 0.1, 0.7 and 1.1 V (core runs of the sign-off run at cc3fc22), so 0.5 ns
+# after that, eleven cycles, is measured.
+STOP = 2.5e-9
 STEP = 0.5e-12
 SETTLED = 2e-9
 LEAST_SWING = 0.1
+BLOCK_WORKERS = 2
 SAVED = ["v(lo_p)", "v(lo_n)", "v(mixer_p)", "v(mixer_n)", "i(vdd)"]
 
 
@@ -234,9 +239,12 @@ def compare(corner, folder, name=""):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_corner(folder / "corner.csv", name or "unnamed", corner)
-    knots = [block_run(oscillator, folder, vtune) for vtune in KNOTS]
+    # The eleven block runs are independent, and two at a time halve the
+    # command's wall time; each ngspice keeps one thread.
+    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        runs = list(pool.map(lambda vtune: block_run(oscillator, folder, vtune), KNOTS + BETWEEN))
+    knots, core = runs[:len(KNOTS)], runs[len(KNOTS):]
     write_knots(folder / "knots.csv", knots)
-    core = [block_run(oscillator, folder, vtune) for vtune in BETWEEN]
 
     osdi = build(folder)
     card = model_card(knots)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,7 +32,11 @@ def run(deck, folder, name, models=(), fatal=()):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in [*kit_osdi(), *models]))
+    # Runs that share a folder may start together, so the file is replaced
+    # whole and a starting ngspice never reads it half written.
+    init = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    init.write_text("".join(f"osdi '{path}'\n" for path in [*kit_osdi(), *models]))
+    os.replace(init, folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(deck)
     lines = []
     with subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,

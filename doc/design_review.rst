@@ -300,10 +300,10 @@ CI time.
      - The input pair's bases are biased 35 mV apart (Xoffset, 350 Ohm at
        100 uA), which keeps the first clock steered with no LO and stops the
        divider. The smallest LO puts about 0.23 Vppd on the bases, so the
-       offset only moves its crossings. The divider bench carries a third
-       copy with its inputs held at 1.2 V through 50 Ohm and counts its
-       DIV_CLK edges from 11 ns on. The count is printed only when that
-       copy's input stage is biased and steered, so a dead copy cannot pass.
+       offset only moves its crossings. The divider bench's run without LO
+       (drive_vppd 0) holds the inputs at 1.2 V through 50 Ohm and counts
+       DIV_CLK edges from 11 ns on. The count is printed only when the input
+       stage is biased and steered, so a dead divider cannot pass.
        The converter also has an input offset (Xbias_offset, 52 mV at tt),
        because with the divider stopped its AC-coupled gates settle to zero
        difference and its own offsets let DIV_CLK give one late edge in two
@@ -440,6 +440,8 @@ CI time.
      - medium
      - The top bench keeps the analog part's trtol, opens its window 8 ns
        sooner, and the noise source steps every 5 ps. The divider's mismatch
-       samples carry one dividing copy. The longest top run is now about
-       15 CPU-minutes, and each cut and its saving is in doc/failures.rst.
+       samples carry one dividing copy, and the case without LO runs as a
+       divider of its own. The longest top run took about 15 CPU-minutes
+       alone at tt on the machine of the run at 049763d; each cut and its
+       saving is in doc/failures.rst.
      - README (CI time); `.ci/run` wall time and CPU-minutes

@@ -1229,3 +1229,60 @@ the ends, and the curve rises steadily between them (tune.data of every
 run so far), so it now runs every 0.2 V from 0.1 to 1.1 V. That saves about
 45% of the bench, some 10 CPU-minutes over the three corners. The model's
 own tuning curve (make model-records) keeps its 101 points.
+
+CI time at cc3fc22: 114 minutes of wall time on 8 cores
+--------------------------------------------------------
+
+The clean-clone run at cc3fc22 ended in SIGNOFF PASS on all three
+configurations but took 6820 s of wall time and 760.5 CPU-minutes on 8
+cores, against 82 minutes and 535 CPU-minutes at 049763d with more work in
+it. The same top run at tt with VTUNE 0.6 V took 37 minutes inside that run
+and 30 CPU-minutes alone afterwards, with a few other runs beside it, against
+about 14 before (same code, same count and frequency), so this machine runs
+a single ngspice about twice as slowly as the one that measured the earlier
+cuts. CI's limit is 120 minutes, so the run had 6 minutes to spare. Its
+crav configuration spent 5402 s in the benches and 1253 s in the faults,
+where the model fault (tank_coil_key) ran the model command at three
+corners, two at a time, for 22 minutes after the other faults had ended.
+Each bench's minutes, summed over its run folders (each run is one
+single-threaded ngspice, so wall time is about CPU time): top 270, divider
+116, pn 83 (command log times), vco 53, model 47, upper 38, tune 37, power
+24, startup 13, modes 7, detector_char 6, itest 6, detector 3. The cuts
+below were tried with `signoff sim` at tt, a few at once on this machine.
+
+Model command, two block runs at a time. The eleven block runs at the
+VTUNE points are independent, so the command now runs two at a time, each
+ngspice on one thread, and replaces .spiceinit whole so that two runs that
+start together never read it half written. The model at tt took 414 s of
+wall time for 766 CPU-s, with the same figures as one at a time.
+
+Model command, 2.5 ns runs. The block runs stopped at 3 ns and were read
+from 2 ns. In the sign-off run's block runs at VTUNE 0.1, 0.7 and 1.1 V at
+each corner, the LO swing from 2 to 2.5 ns was within 0.2% of that from 2.5
+to 3 ns, so the runs now stop at 2.5 ns. At tt: f_error_pct 0.212162
+against 0.212133, coverage 21.4587 to 24.663 GHz against 21.4587 to
+24.6629, lo_vppd 0.9468 against 0.9473 Vppd; 665 s against 907 s.
+
+Power bench, 1 ps steps. The bench averages supply currents over 2 ns
+windows and ran with 0.25 ps steps. With 1 ps steps at tt: core_buffer_mw
+11.041 against 11.061, test_path_mw 35.191 against 35.160, vcc_off_ua 1.344
+against 0.813 (a leakage that moved between 0.8 and 1.4 uA in earlier runs
+too), and f_off_ghz 22.211 against 22.292, a 0.36% shift from the coarser
+step that no power row reads; 530 s against 1452 s.
+
+Divider bench, the case without LO as a run of its own. Each run held a
+dividing copy and a copy without LO, and the second was solved at the first
+one's steps. The case without LO now runs at drive_vppd 0, alone and without
+the latch kick, as the copy had been, and the rows no_lo_silent and
+no_lo_silent_mismatch read it there. Run side by side at tt, the old deck
+took 287 s and the new ones 139 s (0.3 Vppd) and 95 s (no LO), with
+vce_max_v 1.21363 against 1.21361 V, ratio 63.9943 in both, and no_lo_edges
+0 with the same steer, 0.154 V. The 2 Vppd runs carry no copy any more, so
+the bench saves about a quarter; CI now makes 29 divider runs instead of 16.
+
+pn command, 0.5 ps injection steps: not adopted. The injection run is 62%
+of the pn command. With 0.5 ps steps in place of 0.25 ps at tt,
+pn_1mhz_dbc moved from -104.581 to -104.542 and the devices' part from
+-109.50 to -109.34, but the devices' part at 100 kHz moved from -89.49 to
+-88.00 dBc/Hz, since it rests on the mean of the sensitivity, a small
+difference of large numbers, and the datasheet quotes the 100 kHz figures.

@@ -61,7 +61,8 @@ Fitting and comparison
 The model bench (``python3 -m crav.model``) runs the vco block at the corner
 being judged, on the extracted core, at VTUNE 0.1, 0.3, 0.5, 0.7, 0.9 and
 1.1 V. Each run is core, tank, buffer, mixer-input model and the divider with
-TEST_EN low, kicked with 5 fC and read over its last nanosecond. Frequency
+TEST_EN low, kicked with 5 fC, run for 2.5 ns and read from 2 ns on, two
+runs at a time (each ngspice on one thread). Frequency
 comes from the rising zero crossings of LO_P - LO_N, the LO peak from its
 peak-to-peak value and the current from the VDD source over whole cycles
 (IREF is fed from VDD and is included, as in the power bench). The same runs

@@ -157,3 +157,17 @@ def test_narrow_margin_is_listed(tmp_path, monkeypatch):
     assert misses == []
     assert "ratio of the divider bench at ss_hot is 63.902" in narrow
     assert "vce_max_v" not in narrow
+
+
+def test_divider_without_lo_is_read_at_its_own_point(tmp_path):
+    bench = tmp_path / "divider-ss_hot" / "spec" / "divider"
+    for label, text in [("ss_hot", "vce_max_v = 1.2\nratio = 64.01\n"),
+                        ("ss_hot_drive_vppd_0", "vce_max_v = 1.1\n")]:
+        (bench / label).mkdir(parents=True)
+        (bench / label / "run.log").write_text(text)
+    runs = {label: figures for label, _, figures, _ in crossings.read_job(tmp_path / "divider-ss_hot", "divider", "ss_hot")}
+    assert runs[""] == {"vce_max_v": 1.2, "ratio": 64.01}
+    assert runs["drive_vppd_0"] == "missing no_lo_edges"
+    (bench / "ss_hot_drive_vppd_0" / "run.log").write_text("no_lo_edges = 0\n")
+    runs = {label: figures for label, _, figures, _ in crossings.read_job(tmp_path / "divider-ss_hot", "divider", "ss_hot")}
+    assert runs["drive_vppd_0"] == {"no_lo_edges": 0}
