@@ -441,7 +441,8 @@ CI time.
      - The top bench keeps the analog part's trtol, opens its window 8 ns
        sooner, and the noise source steps every 5 ps. The divider's mismatch
        samples carry one dividing copy, and the case without LO runs as a
-       divider of its own. The longest top run took about 15 CPU-minutes
-       alone at tt on the machine of the run at 049763d; each cut and its
-       saving is in doc/failures.rst.
+       divider of its own. The top run at tt with VTUNE 0.6 V took about
+       14 CPU-minutes alone when the cuts were measured and 30 on the
+       machine of the run at cc3fc22; each cut and its saving is in
+       doc/failures.rst.
      - README (CI time); `.ci/run` wall time and CPU-minutes
