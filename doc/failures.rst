@@ -1286,3 +1286,26 @@ pn_1mhz_dbc moved from -104.581 to -104.542 and the devices' part from
 -109.50 to -109.34, but the devices' part at 100 kHz moved from -89.49 to
 -88.00 dBc/Hz, since it rests on the mean of the sensitivity, a small
 difference of large numbers, and the datasheet quotes the 100 kHz figures.
+
+pn command: the default 30-minute time-out in CI
+-------------------------------------------------
+
+The clean-clone run at cff4091 ended in SIGNOFF FAIL for crav with every
+other item met: phase_noise had no value at ss_cold and ff_hot, because
+signoff stopped the pn command there after its default 30 minutes. The
+command's short runs had taken 12 minutes (ss_cold needed a fifth search
+step), and its injection run, which alone took about 17 minutes at tt in
+the run at cc3fc22, was cut off; at tt the whole command took 29.7
+minutes. Eight runs shared the machine throughout. The pn bench now allows
+60 minutes, and the top bench, whose runs took 35 to 49 minutes against the
+60 it allowed, 90. A `signoff sim` of the pn bench at ss_cold and ff_hot
+after the change is the only run of it; the whole `.ci/run` has not been
+repeated.
+
+That run took 5844 s of wall time and 676 CPU-minutes on 8 cores, against
+6820 s and 760.5 at cc3fc22. The faults took 564 s against 1253 s (the
+model fault 561 s against about 1320 s), the divider bench 70 minutes over
+29 runs against 116 over 16, the power bench 12.5 against 24, and the model
+command 9.3 minutes of wall time a corner against 15.5. The top bench took
+297 minutes against 270 with no change to it, which shows how much two runs
+of the same work differ on this machine.
