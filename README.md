@@ -55,31 +55,20 @@ count.
 
 ## Results
 
-The latest run is `.ci/run` on a clean clone at commit 59d0396. crav_core
-and crav_buffer ended in SIGNOFF PASS, and crav in SIGNOFF FAIL. It took
-56.8 minutes of wall time and 408 CPU-minutes on 8 cores, against an aim of
-30 minutes. At ss_cold the operating point of three benches stopped
-("timestep too small", every node NaN): the pn and model benches and the
-detector's dead-LO bench, all with the test path off. So phase_noise,
-model_agreement, model_coverage_low, model_coverage_high and detector_dead
-have no ss_cold figure in that run and are left out of the table below,
-and the faults tank_coil_key and detector_replica_sink, whose rows had
-failed without them, could catch nothing. Every other row was met at every
-corner. The stop came with the converter's new input offset. The detector bench and
-the pn and model decks now give every node 1 TOhm to ground (rshunt), as the
-modes bench already did, and `signoff sim` at ss_cold after that change gave
-detector_dead 0.037 Vppd and model_agreement 0.13% with coverage 21.24 to
-24.51 GHz and phase_noise -105.1 dBc/Hz (doc/failures.rst). No `.ci/run` of that change has been made.
-
-At tt and ff_hot the same run gave phase_noise -104.6 and -102.8 dBc/Hz,
-model_agreement 0.21 and 0.16%, model coverage 21.46 to 24.66 GHz and 21.66
-to 24.30 GHz, and detector_dead 0.048 and 0.061 Vppd. The stretch row
-pn_typical is missed (-104.6 against -106 dBc/Hz at tt) and is listed in
-`signoff/pending`. detector_accuracy is met with little margin, 9.6% against
-10% at tt with VTUNE 1.1 V and at ff_hot with VTUNE 0.1 V. Those figures,
-and the table's, come from the one gain G = 4.51, which read about 16% low
-at 0.6 Vppd. The detector's transfer (doc/datasheet.rst) has replaced it,
-and no `.ci/run` of that change has been made.
+The latest run is `.ci/run` on a clean clone at commit cff4091, with an
+empty HOME and only the system's directories and the tools' on PATH.
+crav_core and crav_buffer ended in SIGNOFF PASS, and crav in SIGNOFF FAIL
+with 37 of its 38 spec items and all four faults met: signoff stopped the
+pn command at ss_cold and ff_hot after its default 30 minutes, so
+phase_noise has no value there and is left out of the table below. The pn
+bench now allows 60 minutes and the top bench 90 (doc/failures.rst); no
+`.ci/run` of that change has been made. The run before it, at cc3fc22, with
+the same circuit and the slower benches that the cuts in the CI paragraph
+below replaced, ended
+in SIGNOFF PASS on all three configurations, with phase_noise -104.6,
+-105.1 and -102.7 dBc/Hz at tt, ss_cold and ff_hot (extracted core), and
+the stretch row pn_typical missed at tt (-104.6 against -106 dBc/Hz, listed
+in `signoff/pending`).
 
 The core and the LO buffer are drawn, and each bench that holds them
 simulates their extraction (capacitance only) with the coil leads in the
@@ -90,40 +79,50 @@ the cell gives VTUNE 0.1 V first. doc/datasheet.rst gives every row with
 its minimum, typical and maximum, and the plots.
 
 <!-- rows: written by python3 -m crav.datasheet --readme, do not edit -->
-From the values.csv files of the sign-off run of .ci/run at commit 59d0396.
+From the values.csv files of the sign-off run of .ci/run at commit cff4091.
 
 | Row | Limit | Worst | tt | ss_cold | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|---|
-| coverage_low | max 22.5 GHz | 21.61 | 21.4 | 21.18 | 21.61 | extracted core and buffer | tune |
-| coverage_high | min 23.5 GHz | 24.31 | 24.65 | 24.48 | 24.31 | extracted core and buffer | tune |
+| coverage_low | max 22.5 GHz | 21.59 | 21.38 | 21.16 | 21.59 | extracted core and buffer | tune |
+| coverage_high | min 23.5 GHz | 24.27 | 24.61 | 24.45 | 24.27 | extracted core and buffer | tune |
 | modes_bracket | min 0 % | 10.62 | 11.34 | 10.76 | 10.62 | extracted core and buffer | modes |
-| startup | max 15 ns | 2.616 |  | 2.616 |  | extracted core and buffer | startup |
-| count | max 1 counts | 0.5748 | 0.3129, 0.3109 | 0.5748, 0.2296 | 0.2115, 0.1478 | extracted core and buffer | top |
-| power_core | max 14 mW | 11.06 | 11.06 |  |  | extracted core and buffer | power |
-| power_test | max 40 mW | 35.2 | 35.2 |  |  | extracted core and buffer | power |
-| divider_vce | max 1.5 V | 1.302 | 1.213 | 1.302 | 1.129 | schematic | divider |
-| function_typ | max 1 counts | 0.8674 | 0.8674 |  |  | extracted core and buffer | top |
-| lo_swing | min 0.6 V | 0.7931 | 0.9233, 0.8788 | 0.9475, 0.8067 | 0.7931, 0.9211 | extracted core and buffer | vco |
+| startup | max 15 ns | 3.382 |  | 3.382 |  | extracted core and buffer | startup |
+| count | max 1 counts | 0.8036 | 0.3463, 0.2807 | 0.458, 0.8036 | 0.2464, 0.121 | extracted core and buffer | top |
+| power_core | max 14 mW | 11.04 | 11.04 |  |  | extracted core and buffer | power |
+| power_test | max 40 mW | 35.19 | 35.19 |  |  | extracted core and buffer | power |
+| divider_vce | max 1.5 V | 1.302 | 1.214 | 1.302 | 1.128 | schematic | divider |
+| model_agreement | max 1 % | 0.2122 | 0.2122 | 0.1293 | 0.1573 | model and extracted core | model |
+| function_typ | max 1 counts | 0.09634 | 0.09634 |  |  | extracted core and buffer | top |
+| lo_swing | min 0.6 V | 0.799 | 0.9315, 0.8798 | 0.9576, 0.8181 | 0.799, 0.919 | extracted core and buffer | vco |
 | divider_mismatch | min 63.9, max 64.1 | 63.99 | 63.99 to 64 (10 samples) |  |  | schematic | divider |
 | logic_bench | max 0 | 0 | 0 |  |  | RTL | logic |
 | logic_reset | max 0 | 0 | 0 |  |  | RTL | logic |
-| sta_setup | min 0 ns | 0.2988 | 0.2988 |  |  | routed netlist | flow |
-| sta_hold | min 0 ns | 0.0665 | 0.0665 |  |  | routed netlist | flow |
+| sta_setup | min 0 ns | 0.3549 | 0.3549 |  |  | routed netlist | flow |
+| sta_hold | min 0 ns | 0.0719 | 0.0719 |  |  | routed netlist | flow |
 | route_violations | max 0 | 0 | 0 |  |  | routed netlist | flow |
 | pn_typical (stretch) | max -106 dBc/Hz | -104.6 | -104.6 |  |  | extracted core | pn |
-| tuning_range (stretch) | min 14 % | 14.1 | 14.1 |  |  | extracted core and buffer | tune |
-| upper_modes_damped | max 0 | -4.746 | -4.746 | -4.769 | -5.414 | extracted core and buffer | modes |
-| z3_ratio | min 0.35 | 0.4184 | 0.4872 | 0.4184 | 0.5586 | extracted core and buffer | modes |
-| upper_mode_return | min 15, max 35 GHz | 21.18 | 21.41, 24.64 | 21.18, 24.48 | 21.61, 24.31 | extracted core and buffer | upper |
-| vcc_off | min -1, max 10 uA | 1.384 | 1.384 |  |  | extracted core and buffer | power |
-| peak_oxide | max 1.65 V | 1.606 | 1.484, 1.021 | 1.341, 1.082 | 1.606, 0.9421 | extracted core and buffer | vco |
-| detector_accuracy | max 10 % | 9.643 | 1.648, 9.583 | 6.893, 3.472 | 9.643, 5.831 | extracted core and buffer | top |
+| tuning_range (stretch) | min 14 % | 14.03 | 14.03 |  |  | extracted core and buffer | tune |
+| upper_modes_damped | max 0 | -4.745 | -4.745 | -4.767 | -5.413 | extracted core and buffer | modes |
+| z3_ratio | min 0.35 | 0.4184 | 0.4872 | 0.4184 | 0.5584 | extracted core and buffer | modes |
+| upper_mode_return | min 15, max 35 GHz | 21.18 | 21.4, 24.64 | 21.18, 24.48 | 21.61, 24.3 | extracted core and buffer | upper |
+| vcc_off | min -1, max 10 uA | 1.344 | 1.344 |  |  | extracted core and buffer | power |
+| peak_oxide | max 1.65 V | 1.61 | 1.488, 1.025 | 1.346, 1.088 | 1.61, 0.9453 | extracted core and buffer | vco |
+| peak_oxide_cold_fast | max 1.65 V | 1.632 |  |  | 1.632, 0.9887 | extracted core and buffer | vco |
+| detector_accuracy | max 10 % | 7.593 | 3.385, 5.444 | 1.615, 1.836 | 7.593, 4.504 | extracted core and buffer | top |
+| detector_accuracy_typ | max 10 % | 2.418 | 2.418 |  |  | extracted core and buffer | top |
+| detector_transfer | max 10 % | 7.914 | 2.748 | 2.438 | 7.914 | extracted buffer | detector_char |
+| detector_transfer_0p6 | max 10 % | 5.758 | 1.166 | 1.144 | 5.758 | extracted buffer | detector_char |
+| detector_dead | max 0.1 V | 0 | 0 | 0 | 0 | extracted core and buffer | detector |
+| divider_vce_large | max 1.5 V | 1.287 | 1.206 | 1.287 | 1.12 | schematic | divider |
+| divider_ratio_large | min 63.9, max 64.1 | 63.99 | 63.99 | 63.99 | 64 | schematic | divider |
 | no_lo_silent | max 0 | 0 | 0 | 0 | 0 | schematic | divider |
 | no_lo_silent_mismatch | max 0 | 0 | 0 to 0 (10 samples) |  |  | schematic | divider |
 | itest_headroom | min 0.2 V | 0.3155 | 0.7418 | 0.3155 | 1.191 | schematic | itest |
 | itest_current | min 95, max 105 uA | 97.09 | 99.58 | 97.09 | 100.3 | schematic | itest |
-| vco_mismatch_swing | min 0.6 V | 0.8481 | 0.8481 to 0.9385 (20 samples) |  |  | extracted core and buffer | vco |
-| vco_mismatch_f0 (stretch) | max 0.2 GHz | 0.008419 | 0.006371, 0.008419 |  |  | extracted core and buffer | vco |
+| model_coverage_low | max 22.5 GHz | 21.66 | 21.46 | 21.24 | 21.66 | model and extracted core | model |
+| model_coverage_high | min 23.5 GHz | 24.3 | 24.66 | 24.51 | 24.3 | model and extracted core | model |
+| vco_mismatch_swing | min 0.6 V | 0.849 | 0.849 to 0.9464 (20 samples) |  |  | extracted core and buffer | vco |
+| vco_mismatch_f0 (stretch) | max 0.2 GHz | 0.008251 | 0.006256, 0.008251 |  |  | extracted core and buffer | vco |
 | core_area | max 1250 um2 | 1150 |  |  |  | drawn layout | crav_core |
 | core_tail | min 2.4, max 3.5 mA | 2.679 | 3.069 | 2.679 | 3.193 | extracted core | core_bias |
 | buffer_area | max 650 um2 | 641.1 |  |  |  | drawn layout | crav_buffer |
@@ -131,11 +130,27 @@ From the values.csv files of the sign-off run of .ci/run at commit 59d0396.
 | buffer_drain_n | min 1.8, max 3 mA | 2.123 | 2.384 | 2.123 | 2.6 | extracted buffer | buffer_bias |
 <!-- rows end -->
 
-The whole `.ci/run` at e2b08c9 took 66 minutes (3975 s) on 8 cores and 424
-CPU-minutes, against an aim of 30 minutes. The top bench has since been cut
-from about 30 to about 18 to 32 minutes a run (doc/failures.rst), and a
-whole run of the current design has not been timed. The crossings of the corners are in
-doc/crossings.rst (`make crossings`, with every figure met).
+CI time. The run at cff4091 took 5844 s of wall time and 676 CPU-minutes
+on 8 cores; the one at cc3fc22 took 6820 s and 760.5, and the one at
+049763d 82 minutes and 535, on a machine that ran one ngspice about twice
+as fast (the same top run at tt took about 14 CPU-minutes alone there and
+30 here). CI has 120 minutes, and the budget that a 2-core machine can keep
+is about 220 CPU-minutes, so CI is still outside it. Minutes of each bench
+at cff4091, summed over its run folders (each run is one single-threaded
+ngspice, with eight sharing the machine): top 297 over seven runs, divider
+70 over 29, vco 56 over 28, tune 41, upper 36, startup 15, power 12.5,
+modes 8, detector_char 5, itest 4, detector 3; the pn command about 30 a
+corner (stopped at two), the model command 9.3 of wall time a corner on two
+threads, and the faults 9.4 of wall time. The same figures at cc3fc22 were
+top 270, divider 116, vco 53, model 47, upper 38, tune 37, power 24,
+startup 13, pn 28 a corner and faults 21 of wall time. The rest is held by
+the top bench: seven runs of the whole circuit to DONE at 68 ns, of which
+the counter's reset and START synchronisers take 20 ns before the window
+and its handshake back from the divided clock 16 ns after it, at reltol
+1e-4, which a looser tolerance would trade for a 0.2% shift in frequency
+(doc/failures.rst). Each cut and its saving is in doc/failures.rst. The
+crossings of the corners are in doc/crossings.rst (`make crossings`, with
+every figure met).
 
 ## Running it
 
@@ -152,8 +167,8 @@ Debian package python3-venv), and every make target runs with build/venv/bin
 first on PATH, so signoff's command benches use it too. Each command also
 builds the counter for Icarus and the GDS of the core and the buffer first,
 so either works as the first command in a fresh clone, whatever python3
-comes first on the caller's PATH. `make count` takes 13 to 20 minutes on one
-core and prints the simulated time every 2 ns; `make tune` and `make pn` print
+comes first on the caller's PATH. `make count` takes 15 to 30 minutes on one
+core, depending on the machine, and prints the simulated time every 2 ns; `make tune` and `make pn` print
 each bench point as it finishes. CI runs `.ci/run`, which also installs the
 system packages and prints `signoff/pending`.
 
@@ -176,8 +191,8 @@ Other targets:
 | Target | Job |
 |---|---|
 | `make tank K12=0.40 K13=0.30 K23=0.25` | the tank's three differential modes from a closed-form cubic, numpy.roots and an ngspice .ac, failing past 0.5% disagreement. The couplings in this example are the plan's first guess, not the tank as built; plain `make tank` uses the built couplings 0.50, 0.02 and 0.22 with the built coils (300, 315 and 70 pH) |
-| `make tune CORNER=ss VDD=1.08 T=-40` | frequency and amplitude over VTUNE 0.1 to 1.1 V, with a plot in build/make/tune/tune.png (about 4 minutes on one core); it sweeps VTUNE itself and refuses a VTUNE |
-| `make pn CORNER=tt VTUNE=0.6` | the phase-noise estimate at 1 MHz and its parts (without VTUNE, a search for 23 GHz; 7 to 11 minutes). At a given VTUNE the carrier is not at 23 GHz, so the phase_noise verdict is not printed |
+| `make tune CORNER=ss VDD=1.08 T=-40` | frequency and amplitude over VTUNE 0.1 to 1.1 V, with a plot in build/make/tune/tune.png (4 to 12 minutes on one core); it sweeps VTUNE itself and refuses a VTUNE |
+| `make pn CORNER=tt VTUNE=0.6` | the phase-noise estimate at 1 MHz and its parts (without VTUNE, a search for 23 GHz; 7 to 30 minutes). At a given VTUNE the carrier is not at 23 GHz, so the phase_noise verdict is not printed |
 | `make pn-band CORNER=ss` | outside CI: the phase-noise estimate at eleven VTUNE points across the band, seven of them between 0.5 and 0.8 V where the band's middle lies (about 50 minutes on two cores) |
 | `make third-harmonic CORNER=tt` | outside CI: pn and vco benches on the extracted core with the tank as built and with its third mode moved to about 150 GHz (about 20 minutes on two cores) |
 | `make core-pex` | draws the core with layout/crav_core.tcl in Magic and extracts it with `signoff extract` (build/extracted/crav_core.spice) |
