@@ -1299,7 +1299,8 @@ the run at cc3fc22, was cut off; at tt the whole command took 29.7
 minutes. Eight runs shared the machine throughout. The pn bench now allows
 60 minutes, and the top bench, whose runs took 35 to 49 minutes against the
 60 it allowed, 90. A `signoff sim` of the pn bench at ss_cold and ff_hot
-after the change is the only run of it; the whole `.ci/run` has not been
+after the change, the two corners side by side, gave -105.12 and -102.70
+dBc/Hz (as at cc3fc22) in 18 minutes each; the whole `.ci/run` has not been
 repeated.
 
 That run took 5844 s of wall time and 676 CPU-minutes on 8 cores, against
