@@ -145,27 +145,30 @@ end
 
 * no LO (drive_vppd 0): rising DIV_CLK edges from 11 ns to the end
 * A divider whose input stage is off would give none as well, so the count is
-* printed only when the stage is biased and steered by its offset.
-let none_steer = v(xdrive_div.cka_p) - v(xdrive_div.cka_n)
-meas tran steer avg none_steer from=11n to=39n
-echo "no_lo_steer_v $&steer"
-let edges = 0
-let counting = 1
-while counting
-  let t_edge = -1
-  let k = edges + 1
-  meas tran t_edge when v(drive_clk)=$&threshold rise=$&k td=11n
-  if t_edge > 11n
-    let edges = edges + 1
-  else
-    let counting = 0
+* printed only when the stage is biased and steered by its offset. The
+* driven runs skip this block.
+if v(drive_level)[0] < 1e-6
+  let none_steer = v(xdrive_div.cka_p) - v(xdrive_div.cka_n)
+  meas tran steer avg none_steer from=11n to=39n
+  echo "no_lo_steer_v $&steer"
+  let edges = 0
+  let counting = 1
+  while counting
+    let t_edge = -1
+    let k = edges + 1
+    meas tran t_edge when v(drive_clk)=$&threshold rise=$&k td=11n
+    if t_edge > 11n
+      let edges = edges + 1
+    else
+      let counting = 0
+    end
+    if edges >= 50
+      let counting = 0
+    end
   end
-  if edges >= 50
-    let counting = 0
+  if abs(steer) > 0.05
+    echo "no_lo_edges = $&edges"
   end
-end
-if v(drive_level)[0] < 1e-6 & abs(steer) > 0.05
-  echo "no_lo_edges = $&edges"
 end
 
 * ITEST level of the 0.3 Vppd drive, dividing
