@@ -19,6 +19,7 @@ VIEWS = {"layout": "drawn layout", "schematic": "schematic", "model": "model"}
 BENCH_VIEWS = {
     "vco": "extracted core and buffer", "tune": "extracted core and buffer",
     "modes": "extracted core and buffer", "startup": "extracted core and buffer",
+    "ramp": "extracted core and buffer",
     "top": "extracted core and buffer", "power": "extracted core and buffer",
     "upper": "extracted core and buffer", "detector": "extracted core and buffer",
     "detector_char": "extracted buffer",

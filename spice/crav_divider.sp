@@ -29,10 +29,14 @@ Xc2c_sink NBIAS_C2C NB VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps
 * INB_P is biased 35 mV above INB_N. With no LO the input stage then holds the
 * first clock steered, and the divider cannot free-run (it ran at 52 GHz with
 * balanced inputs). The smallest LO puts about 0.23 Vppd on the bases.
+* The bias nodes are decoupled to VCC, not VSS. The input pair's collectors
+* follow a 1 ns VCC ramp through their loads at once, and bases held back by
+* a capacitor to VSS put 2 V across the pair at the end of the ramp.
 Xbias_r VCC VB_P VSS rppd w=1u l=12.5u $ with Xoffset 3.5 kOhm, 0.35 V at 100 uA
 Xoffset VB_P VB_IN VSS rppd w=1u l=1u $ 350 Ohm, 35 mV at 100 uA
 Xbias_sink VB_IN NB VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=60u pd=60u $ 100 uA, long like the latch sinks
-Xbias_dec VB_IN VSS cap_cmim w=8u l=8u $ about 100 fF, ground for the input common mode
+Xbias_dec_p VB_P VCC cap_cmim w=16u l=16u $ about 400 fF, carries the base bias up with VCC
+Xbias_dec VB_IN VCC cap_cmim w=16u l=16u $ same as Xbias_dec_p, and ground for the input common mode
 
 * input coupling, always on the LO
 Xcouple_p IN_P INB_P cap_cmim w=8u l=8u $ about 100 fF, four times the base capacitance
@@ -50,6 +54,7 @@ Xin_n CKA_P INB_N TAIL_IN VSS npn13G2 Nx=2 $ same as Xin_p
 * saturated at each LO peak (base-collector 0.54 V forward), which once
 * stopped the solver. Xin_rtail keeps that capacitance off the emitters.
 Xin_rtail TAIL_IN TAIL_SINK VSS rsil w=2u l=40u $ 143 Ohm, 0.23 V at 1.6 mA; an rppd here stopped the operating point of mismatch samples
+Xtail_lift VCC TAIL_SINK cap_cmim w=13u l=13u $ about 250 fF, lifts the sink's drain with VCC so a ramp draws no tail charge through the pair
 Xin_sink TAIL_SINK NB VSS VSS sg13_hv_nmos w=640u l=1u ng=64 as=186p ad=186p ps=960u pd=960u $ 1.6 mA, long like the latch sinks so the swing holds at VCC 2.75 V
 
 * clock followers, stage 1
