@@ -204,8 +204,19 @@ and prints the gate-to-bulk peak beside them as gate_bulk_v. That peak is
 Test path and readout
 ---------------------
 
-The divide-by-64 keeps every npn13G2 at or under 1.33 V collector-emitter
-(ss_cold). Over ten mismatch samples at tt its ratio stays between 63.97
+While it divides, the divide-by-64 keeps every npn13G2 at or under 1.30 V
+collector-emitter (ss_cold, divider bench, schematic, ``signoff sim`` at
+37b9cf1), and it stays there from power-up on. The ramp bench
+ramps every supply and reference in 1 ns, once with TEST_EN low and once
+with TEST_EN rising with DVDD, and reads at most 1.29 V at tt, 1.22 V at
+ss_cold and 1.23 V at ff_hot over the ramp and the 5 ns after it (whole
+circuit with the extracted core and buffer, ``signoff sim`` at 37b9cf1).
+The input stage's bias nodes are decoupled to VCC and its tail sink's drain
+is lifted with VCC, so the pair's bases and emitters follow a fast ramp
+along with its collectors. The divider bench reads Vce from 6 ns after
+TEST_EN rises, and hand-run copies of its deck read the turn-on before
+that, from TEST_EN's rise to 6.5 ns, at 1.20 V or less at the three corners
+(37b9cf1). Over ten mismatch samples at tt its ratio stays between 63.97
 and 63.99. In test mode the counter reads within 0.64 of f x 32 ns / 64 at
 every corner and both VTUNE ends, and within 0.20 at tt and VTUNE 0.6 V (top
 bench, RTL in d_cosim).

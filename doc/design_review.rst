@@ -12,7 +12,7 @@ resonance, the amplitude detector and CI time). V1 to V6 come from a reading of
 the divider and converter netlists with an operating point at ss_cold and a
 14 ns transient at tt. W1 to W5 come from a reading of the plan for the
 detector's transfer, the band and amplitude modes, the drawn divider and the
-CI time.
+CI time. X1 comes from a whole-circuit run of a 1 ns supply ramp.
 
 .. list-table::
    :header-rows: 1
@@ -446,3 +446,10 @@ CI time.
        machine of the run at cc3fc22; each cut and its saving is in
        doc/failures.rst.
      - README (CI time); `.ci/run` wall time and CPU-minutes
+   * - X1
+     - On a 1 ns supply ramp the input pair's collectors follow VCC while
+       its bases and tail lag, so Vce reached 2.0 V.
+     - high
+     - Bias nodes decoupled to VCC, and the tail sink's drain lifted with
+       VCC.
+     - divider_vce_ramp (ramp bench)

@@ -1310,3 +1310,32 @@ model fault 561 s against about 1320 s), the divider bench 70 minutes over
 command 9.3 minutes of wall time a corner against 15.5. The top bench took
 297 minutes against 270 with no change to it, which shows how much two runs
 of the same work differ on this machine.
+
+Divider: 2 V across the input pair at the end of a supply ramp
+---------------------------------------------------------------
+
+A whole-circuit run that ramps every supply and reference in 1 ns put
+2.00 V across Xin_n at tt and ss_cold and 1.96 V at ff_hot, for about 1 ns
+after the ramp, with TEST_EN low and with TEST_EN rising with DVDD alike
+(ramp bench, ``signoff sim`` at 6e7b06a). The input pair's collectors
+follow VCC through their 220 Ohm loads at once. Its bases were biased from
+VCC through 3.5 kOhm onto a 100 fF capacitor to VSS, and through the 3 kOhm
+base resistors onto the input coupling capacitors, so at the end of the
+ramp they stood about 1.2 V under VCC, and the emitters had to charge the
+sink's drain through the pair. The divider bench reads Vce only while the
+divider divides, and the start-up bench makes this ramp but reads only the
+tank, so neither saw it.
+
+Trials on copies of the ramp deck at tt: the bias capacitor returned to
+VCC, 1.575 V; the base resistors halved as well, 1.504 V, which would also
+double the divider's load on the LO; 400 fF from each bias node to VCC,
+1.298 V at tt and 1.350 V at ss_cold. The bases then still lag by the
+coupling capacitors' charge through the base resistors. At ss_cold the
+pair's charging current for the sink's drain adds its own Vbe, so 250 fF
+from VCC to the drain, behind the 143 Ohm tail resistor, took ss_cold to
+1.22 V. Both are in the divider now. The ramp bench reads 1.29 V at tt,
+1.22 V at ss_cold and 1.23 V at ff_hot (``signoff sim`` at 37b9cf1), and
+copies of its deck at ss, -40 C with VDD 1.32 V and VCC 2.75 V, and at ff,
+-40 C with the same supplies, read 1.40 V and 1.38 V against 2.26 V and
+2.10 V before. The divider bench at tt is unchanged within a millivolt
+(vce 1.2135 V, ratio 63.992).
