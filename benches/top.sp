@@ -8,13 +8,14 @@ CRAV whole circuit in test mode counting its own frequency
 .param noise_step=5p
 .include $ROOT/benches/tank_noise.inc
 
-* START rises 1 ns after the REF_CLK edge at t_edge, so the window opens on
-* the third edge after it and lasts 8 cycles (WSEL = 0). The counter is ready
-* for it at 20 ns: the edges at 4 and 8 ns release its reset, and the next two
-* bring TEST_EN and START in.
-.param tref=4n t_edge=8n
-.csparam t_open={t_edge+3*tref}
-.csparam t_close={t_edge+11*tref}
+* START rises just before the REF_CLK edge at t_edge, so the window opens on
+* the second edge after it, the shortest way from START to the window, and
+* lasts 8 cycles (WSEL = 0). The edges at 4 and 8 ns release the counter's
+* reset. TEST_EN rises en_lead before START, and is low from power-up.
+.param tref=4n t_edge=12n en_lead=4n
+.param t_start={t_edge-0.2n}
+.csparam t_open={t_edge+2*tref}
+.csparam t_close={t_edge+10*tref}
 .csparam window={8*tref}
 
 * supplies and references
@@ -25,7 +26,7 @@ Vtune vtune_source 0 {vtune}
 Rtune vtune_source VTUNE 50
 Iiref 0 IREF 1m
 Iitest 0 ITEST 100u
-Vtest_en test_en_source 0 {vdd}
+Vtest_en test_en_source 0 PWL(0 0 {t_start-en_lead} 0 {t_start-en_lead+0.1n} {vdd})
 Rtest_en test_en_source TEST_EN 1k
 
 Xdut VDD DVDD VCC 0 VTUNE IREF ITEST TEST_EN LO_P LO_N DIV_CLK AMP_OUT AMP_REF crav
@@ -41,9 +42,11 @@ Cmix_in_n MIX_N 0 40f
 * tester pins
 Vref ref_source 0 PULSE(0 {vdd} 0 100p 100p {tref/2-100p} {tref})
 Rref ref_source REF_CLK 50
-Vrst rst_source 0 PWL(0 0 2n 0 2.1n {vdd})
+* RST_N starts high and falls at 0.5 ns. A level held low from t = 0 reaches
+* the RTL with no edge, so its asynchronous resets would never act.
+Vrst rst_source 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0 2n 0 2.1n {vdd})
 Rrst rst_source RST_N 1k
-Vstart start_source 0 PWL(0 0 {t_edge+1n} 0 {t_edge+1.1n} {vdd})
+Vstart start_source 0 PWL(0 0 {t_start} 0 {t_start+0.1n} {vdd})
 Rstart start_source START 1k
 Rwsel3 WSEL3 0 1k
 Rwsel2 WSEL2 0 1k
