@@ -51,9 +51,14 @@ The band runs from 21.28 to 24.63 GHz at ss_cold, 21.51 to 24.81 GHz at tt
 and 21.71 to 24.46 GHz at ff_hot (tune bench), so 22.5 to 23.5 GHz is
 covered at every corner with at least 0.79 GHz to spare. The tuning gain
 peaks at 5.7 to 5.9 GHz/V and falls to 0.3 to 0.7 GHz/V at the low end of
-VTUNE, where the varactors are nearly fully on. The LO swing at the mixer-input
-model stays between 0.70 and 1.02 Vppd over the band, lowest at ff_hot and
-VTUNE 0.1 V. The tuning range at tt is 14.3%, which meets the 14%
+VTUNE, where the varactors are nearly fully on. The LO swing stays between
+0.70 and 1.02 Vppd over the band, lowest at ff_hot and VTUNE 0.1 V.
+
+Every LO figure in this datasheet, the swing here, lo_swing, and the
+detector's transfer and accuracy, is taken into the benches' mixer-input
+model. On each LO side it is a 1 pF coupling capacitor into 1 kOhm in
+parallel with 40 fF to VSS. The buffer's swing depends strongly on this
+load, so a lighter mixer input gives a larger LO than these figures. The tuning range at tt is 14.3%, which meets the 14%
 stretch goal.
 
 Tank and modes
@@ -178,8 +183,11 @@ settles in 1.52 ns (startup bench). The plot is drawn from the waveform
 that the same run wrote.
 
 Core and buffer with their references take 11.0 mW at tt with the test path
-off. The test path (divider, converter and their bias) takes 36.8 mW with it
-on, and VCC draws 0.38 uA with it off (power bench). The test logic adds
+off. The test path (divider, converter and their bias) takes 35.1 mW with it
+on (power bench at VTUNE 0.6 V, ``signoff sim`` at 37b9cf1, extracted core
+and buffer). With it off, VCC draws 1.59 uA in the same run. That current
+rises with the LO swing. Copies of the deck at VTUNE 0.1 and 1.1 V, where the
+swing is smaller, gave 0.98 and 1.06 uA. The test logic adds
 2.05 mW at 420 MHz of divided clock (make sta, the flow's power report
 at the typical stdcell corner with vectorless activity), so the test path
 takes about 38.8 mW in all. Turning the test path on moves the frequency
@@ -217,9 +225,26 @@ along with its collectors. The divider bench reads Vce from 6 ns after
 TEST_EN rises, and hand-run copies of its deck read the turn-on before
 that, from TEST_EN's rise to 6.5 ns, at 1.20 V or less at the three corners
 (37b9cf1). Over ten mismatch samples at tt its ratio stays between 63.97
-and 63.99. In test mode the counter reads within 0.64 of f x 32 ns / 64 at
-every corner and both VTUNE ends, and within 0.20 at tt and VTUNE 0.6 V (top
-bench, RTL in d_cosim).
+and 63.99.
+
+In test mode, with START 4 ns after TEST_EN, the code is within one count
+of f x 32 ns / 64 at every corner and both VTUNE ends (top bench, whole
+circuit with the extracted core and buffer, RTL in d_cosim). The error
+depends on where the window falls between the divided clock's edges, so any
+value under one count can occur at any corner. The worst in hand-run copies
+of the top deck at 1e9011e was 0.75 (ff_hot, VTUNE 0.1 V), and at tt and
+VTUNE 0.6 V the error was 0.10.
+
+START must come at least 4 ns (one REF_CLK cycle) after TEST_EN rises. The
+divider starts with TEST_EN. Its first rising output edge came 5.9 to
+9.2 ns after TEST_EN, and the second, which releases the counter's
+divided-clock side from reset, 8.3 to 11.8 ns after, the latest at ss_cold
+and VTUNE 1.1 V (hand-run copies of the top deck with START and TEST_EN
+together at 1e9011e, three corners and both VTUNE ends). The window opens
+two to three REF_CLK cycles after START. At ss_cold and VTUNE 1.1 V a START
+3 ns after TEST_EN gave 11 for 12.20, and a START with TEST_EN gave 10, with
+nothing to mark the code as short. The stretch row count_start_with_test_en
+keeps that misuse in every sign-off run.
 
 A rising START opens a window of 8 x 2^WSEL REF_CLK cycles (WSEL 9 and up
 give 4096). When DONE rises, the MSB of the code is on SDO, and SDO changes
@@ -253,6 +278,13 @@ Pin         Dir  Function
 AMP_OUT     out  detector output, DC
 AMP_REF     out  replica without signal, DC
 ==========  ===  ============================================
+
+The transfer below reads the LO within 10% for swings of 0.36 to
+1.17 Vppd into the benches' mixer-input model, the load and the range that
+it was characterised over at the three corners. Another load changes the
+swing and the LO's common-mode second harmonic, which lifts each side's
+peak, and the error outside that range and load has not been
+characterised.
 
 Transfer
 ~~~~~~~~
@@ -367,9 +399,9 @@ vco bench gave lo_swing 0.80 to 0.96 Vppd over the three corners and both
 VTUNE ends, lowest at ff_hot and VTUNE 0.1 V (``signoff sim`` at 49733cd,
 extracted core and buffer), against 0.79 V there in the sign-off run at
 59d0396.
-In the top bench, where TEST_EN is high from the start and the LO grows
-from about 3 ns, AMP_OUT - AMP_REF has settled before the counting window
-opens.
+In the top bench TEST_EN rises 12.2 ns before the counting window opens,
+and AMP_OUT - AMP_REF has settled to within 0.5 mV by then (hand-run copies
+of the top deck at 1e9011e).
 
 The Verilog-A model has no AMP_OUT or AMP_REF pins, so that its benches and
 records keep their netlists. A model user takes the reading from the

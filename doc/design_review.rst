@@ -12,7 +12,8 @@ resonance, the amplitude detector and CI time). V1 to V6 come from a reading of
 the divider and converter netlists with an operating point at ss_cold and a
 14 ns transient at tt. W1 to W5 come from a reading of the plan for the
 detector's transfer, the band and amplitude modes, the drawn divider and the
-CI time. X1 comes from a whole-circuit run of a 1 ns supply ramp.
+CI time. X1 and X2 come from whole-circuit runs of a 1 ns supply ramp and of a
+START raised with TEST_EN.
 
 .. list-table::
    :header-rows: 1
@@ -453,3 +454,10 @@ CI time. X1 comes from a whole-circuit run of a 1 ns supply ramp.
      - Bias nodes decoupled to VCC, and the tail sink's drain lifted with
        VCC.
      - divider_vce_ramp (ramp bench)
+   * - X2
+     - A START raised with TEST_EN opens the window before two divided-clock
+       edges release the counter's reset, so the code is short.
+     - high
+     - START at least 4 ns after TEST_EN, stated in the README and
+       datasheet.
+     - count (top runs at that wait); count_start_with_test_en (stretch)

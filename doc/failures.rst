@@ -1339,3 +1339,35 @@ copies of its deck at ss, -40 C with VDD 1.32 V and VCC 2.75 V, and at ff,
 -40 C with the same supplies, read 1.40 V and 1.38 V against 2.26 V and
 2.10 V before. The divider bench at tt is unchanged within a millivolt
 (vce 1.2135 V, ratio 63.992).
+
+Top bench: the counter's reset never acted, and START with TEST_EN counted short
+---------------------------------------------------------------------------------
+
+A START raised together with TEST_EN, low from power-up, counts 10 for
+12.2 at ss_cold and VTUNE 1.1 V. The divider starts with TEST_EN, and its
+second rising output edge, which releases the counter's divided-clock side
+from reset, came 11.8 ns after TEST_EN there, while the window opens two to
+three REF_CLK cycles after START. The window's first edges are then lost.
+The top bench held TEST_EN high from the operating point, so the divider
+ran long before START and the case never arose.
+
+Run with TEST_EN and START raised together (hand-run copies of the top
+deck), the bench counted right at every corner, 12 for 12.20 at ss_cold and
+VTUNE 1.1 V. RST_N was low from t = 0, which reaches the RTL in d_cosim
+with no edge, so the asynchronous resets never acted. The divided-clock
+side's synchronisers started unknown rather than reset, and the unknown
+echo held the window shut until 32 ns, after the divider had started. An
+Icarus replay of the run's DIV_CLK edges gave 12 without a reset edge and
+10 with one. RST_N now starts high and falls at 0.5 ns. The model-records
+runs (crav/records.py) and the d_cosim test case in tests/cases still hold
+RST_N low from t = 0. Their TEST_EN is high from the start, so the divided
+clock fills the synchronisers before any window, but the reset is not
+exercised there either.
+
+With the reset acting, copies of the deck at ss_cold and VTUNE 1.1 V gave
+10 (error 2.20) with START and TEST_EN together, 11 (1.20) with START 3 ns
+after TEST_EN and 12 (0.20) with 4 ns. With 4 ns every corner and both
+VTUNE ends counted within one (worst 0.75 at ff_hot and VTUNE 0.1 V), so
+the README and datasheet require START at least 4 ns after TEST_EN, and
+the top bench runs every count at that wait (commit 1e9011e). The misuse
+stays as the stretch row count_start_with_test_en.
