@@ -110,7 +110,8 @@ model-records: deps rtl $(LAYOUTS)
 # SCHEMATICS names the folder of crav_core.sp that the extraction is matched to
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS ?= spice
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# a python3 with the klayout module; the venv has none
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(SYSTEM_PYTHON))
 
 core-pex: build/layout/crav_core.gds
 	signoff extract signoff/crav_core.toml crav_core -D schematics=$(SCHEMATICS)

@@ -460,4 +460,4 @@ START raised with TEST_EN.
      - high
      - START at least 4 ns after TEST_EN, stated in the README and
        datasheet.
-     - count (top runs at that wait); count_start_with_test_en (stretch)
+     - count; count_start_with_test_en (stretch)

@@ -189,7 +189,7 @@ scripts, and the bench then gives no figure.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog,
-Magic, KLayout with its Python module (`$PYTHON_EXE`), netgen, OpenVAF,
+Magic, KLayout with its Python module (`$PYTHON_EXE`, or else in the system's own python3), netgen, OpenVAF,
 OpenROAD and Yosys with the stock OpenROAD-flow-scripts under `$FLOW_HOME`,
 GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
