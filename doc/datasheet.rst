@@ -184,13 +184,13 @@ that the same run wrote.
 
 Core and buffer with their references take 11.0 mW at tt with the test path
 off. The test path (divider, converter and their bias) takes 35.1 mW with it
-on (power bench at VTUNE 0.6 V, ``signoff sim`` at 37b9cf1, extracted core
+on (power bench at VTUNE 0.6 V, sign-off run at 8fbbdcb, extracted core
 and buffer). With it off, VCC draws 1.59 uA in the same run. That current
-rises with the LO swing. Copies of the deck at VTUNE 0.1 and 1.1 V, where the
-swing is smaller, gave 0.98 and 1.06 uA. The test logic adds
-2.05 mW at 420 MHz of divided clock (make sta, the flow's power report
+rises with the LO swing. Hand-run copies of the deck at VTUNE 0.1 and 1.1 V
+(37b9cf1), where the swing is smaller, gave 0.98 and 1.06 uA. The test
+logic adds 2.05 mW at 420 MHz of divided clock (make sta, the flow's power report
 at the typical stdcell corner with vectorless activity), so the test path
-takes about 38.8 mW in all. Turning the test path on moves the frequency
+takes about 37.1 mW in all. Turning the test path on moves the frequency
 by 0.055%. The largest gate-oxide voltage of the pair and varactors is 1.60
 V at ff_hot and VTUNE 0.1 V, under the 1.65 V thin-oxide VGS limit of the
 IHP SG13G2 process specification (Section 2.1). The fast process binds
@@ -213,38 +213,39 @@ Test path and readout
 ---------------------
 
 While it divides, the divide-by-64 keeps every npn13G2 at or under 1.30 V
-collector-emitter (ss_cold, divider bench, schematic, ``signoff sim`` at
-37b9cf1), and it stays there from power-up on. The ramp bench
+collector-emitter (ss_cold, divider bench, schematic, sign-off run at
+8fbbdcb), and it stays there from power-up on. The ramp bench
 ramps every supply and reference in 1 ns, once with TEST_EN low and once
 with TEST_EN rising with DVDD, and reads at most 1.29 V at tt, 1.22 V at
 ss_cold and 1.23 V at ff_hot over the ramp and the 5 ns after it (whole
-circuit with the extracted core and buffer, ``signoff sim`` at 37b9cf1).
+circuit with the extracted core and buffer, sign-off run at 8fbbdcb).
 The input stage's bias nodes are decoupled to VCC and its tail sink's drain
 is lifted with VCC, so the pair's bases and emitters follow a fast ramp
 along with its collectors. The divider bench reads Vce from 6 ns after
 TEST_EN rises, and hand-run copies of its deck read the turn-on before
 that, from TEST_EN's rise to 6.5 ns, at 1.20 V or less at the three corners
-(37b9cf1). Over ten mismatch samples at tt its ratio stays between 63.97
-and 63.99.
+(37b9cf1). Over ten mismatch samples at tt its ratio stays between 63.990
+and 63.997 (sign-off run at 8fbbdcb).
 
 In test mode, with START 4 ns after TEST_EN, the code is within one count
 of f x 32 ns / 64 at every corner and both VTUNE ends (top bench, whole
 circuit with the extracted core and buffer, RTL in d_cosim). The error
 depends on where the window falls between the divided clock's edges, so any
-value under one count can occur at any corner. The worst in hand-run copies
-of the top deck at 1e9011e was 0.75 (ff_hot, VTUNE 0.1 V), and at tt and
-VTUNE 0.6 V the error was 0.10.
+value under one count can occur at any corner. The worst in the sign-off
+run at 8fbbdcb was 0.75 (ff_hot, VTUNE 0.1 V), and at tt and VTUNE 0.6 V
+the error was 0.10.
 
 START must come at least 4 ns (one REF_CLK cycle) after TEST_EN rises. The
 divider starts with TEST_EN. Its first rising output edge came 5.9 to
 9.2 ns after TEST_EN, and the second, which releases the counter's
 divided-clock side from reset, 8.3 to 11.8 ns after, the latest at ss_cold
 and VTUNE 1.1 V (hand-run copies of the top deck with START and TEST_EN
-together at 1e9011e, three corners and both VTUNE ends). The window opens
+together, circuit of 1e9011e, three corners and both VTUNE ends). The window opens
 two to three REF_CLK cycles after START. At ss_cold and VTUNE 1.1 V a START
-3 ns after TEST_EN gave 11 for 12.20, and a START with TEST_EN gave 10, with
-nothing to mark the code as short. The stretch row count_start_with_test_en
-keeps that misuse in every sign-off run.
+3 ns after TEST_EN gave 11 for 12.20 (a hand-run copy of the top deck at
+1e9011e), and a START with TEST_EN gave 10 (the stretch row
+count_start_with_test_en, which keeps that misuse in every sign-off run),
+with nothing to mark the code as short.
 
 A rising START opens a window of 8 x 2^WSEL REF_CLK cycles (WSEL 9 and up
 give 4096). When DONE rises, the MSB of the code is on SDO, and SDO changes

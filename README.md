@@ -63,22 +63,14 @@ partial count.
 
 ## Results
 
-The latest run is `.ci/run` on a clean clone at commit cff4091, with an
-empty HOME and only the system's directories and the tools' on PATH.
-crav_core and crav_buffer ended in SIGNOFF PASS, and crav in SIGNOFF FAIL
-with 37 of its 38 spec items and all four faults met: signoff stopped the
-pn command at ss_cold and ff_hot after its default 30 minutes, so
-phase_noise has no value there and is left out of the table below. The pn
-bench now allows 60 minutes and the top bench 90 (doc/failures.rst). A
-`signoff sim` of the pn bench at ss_cold and ff_hot after that change gave
--105.12 and -102.70 dBc/Hz in 18 minutes each; no `.ci/run` of it has been
-made. The run before it, at cc3fc22, with
-the same circuit and the slower benches that the cuts in the CI paragraph
-below replaced, ended
-in SIGNOFF PASS on all three configurations, with phase_noise -104.6,
--105.1 and -102.7 dBc/Hz at tt, ss_cold and ff_hot (extracted core), and
-the stretch row pn_typical missed at tt (-104.6 against -106 dBc/Hz, listed
-in `signoff/pending`).
+The latest run is `.ci/run` on a clean clone at commit 8fbbdcb, with an
+empty HOME and only the system's directories and the tools' on PATH. It
+ended in SIGNOFF PASS on all three configurations: crav_core, crav_buffer,
+and crav with its 39 spec items and four faults. Two stretch rows were
+missed, as listed in `signoff/pending`: pn_typical at tt (-104.6 against
+-106 dBc/Hz), and count_start_with_test_en, which keeps the misuse of a
+START raised together with TEST_EN (2.20 counts at ss_cold and VTUNE
+1.1 V).
 
 The core and the LO buffer are drawn, and each bench that holds them
 simulates their extraction (capacitance only) with the coil leads in the
@@ -89,21 +81,23 @@ the cell gives VTUNE 0.1 V first. doc/datasheet.rst gives every row with
 its minimum, typical and maximum, and the plots.
 
 <!-- rows: written by python3 -m crav.datasheet --readme, do not edit -->
-From the values.csv files of the sign-off run of .ci/run at commit cff4091.
+From the values.csv files of the sign-off run of .ci/run at commit 8fbbdcb.
 
 | Row | Limit | Worst | tt | ss_cold | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|---|
 | coverage_low | max 22.5 GHz | 21.59 | 21.38 | 21.16 | 21.59 | extracted core and buffer | tune |
 | coverage_high | min 23.5 GHz | 24.27 | 24.61 | 24.45 | 24.27 | extracted core and buffer | tune |
+| phase_noise | max -100 dBc/Hz | -102.7 | -104.6 | -105.1 | -102.7 | extracted core | pn |
 | modes_bracket | min 0 % | 10.62 | 11.34 | 10.76 | 10.62 | extracted core and buffer | modes |
 | startup | max 15 ns | 3.382 |  | 3.382 |  | extracted core and buffer | startup |
-| count | max 1 counts | 0.8036 | 0.3463, 0.2807 | 0.458, 0.8036 | 0.2464, 0.121 | extracted core and buffer | top |
+| count | max 1 counts | 0.7543 | 0.6544, 0.2807 | 0.4601, 0.1964 | 0.7543, 0.1215 | extracted core and buffer | top |
 | power_core | max 14 mW | 11.04 | 11.04 |  |  | extracted core and buffer | power |
-| power_test | max 40 mW | 35.19 | 35.19 |  |  | extracted core and buffer | power |
-| divider_vce | max 1.5 V | 1.302 | 1.214 | 1.302 | 1.128 | schematic | divider |
-| model_agreement | max 1 % | 0.2122 | 0.2122 | 0.1293 | 0.1573 | model and extracted core | model |
-| function_typ | max 1 counts | 0.09634 | 0.09634 |  |  | extracted core and buffer | top |
-| lo_swing | min 0.6 V | 0.799 | 0.9315, 0.8798 | 0.9576, 0.8181 | 0.799, 0.919 | extracted core and buffer | vco |
+| power_test | max 40 mW | 35.09 | 35.09 |  |  | extracted core and buffer | power |
+| divider_vce | max 1.5 V | 1.302 | 1.214 | 1.302 | 1.126 | schematic | divider |
+| divider_vce_ramp | max 1.5 V | 1.292 | 1.292 | 1.221 | 1.23 | extracted core and buffer | ramp |
+| model_agreement | max 1 % | 0.2119 | 0.2119 | 0.1293 | 0.1573 | model and extracted core | model |
+| function_typ | max 1 counts | 0.09683 | 0.09683 |  |  | extracted core and buffer | top |
+| lo_swing | min 0.6 V | 0.7976 | 0.9296, 0.8789 | 0.9556, 0.8176 | 0.7976, 0.9173 | extracted core and buffer | vco |
 | divider_mismatch | min 63.9, max 64.1 | 63.99 | 63.99 to 64 (10 samples) |  |  | schematic | divider |
 | logic_bench | max 0 | 0 | 0 |  |  | RTL | logic |
 | logic_reset | max 0 | 0 | 0 |  |  | RTL | logic |
@@ -112,27 +106,28 @@ From the values.csv files of the sign-off run of .ci/run at commit cff4091.
 | route_violations | max 0 | 0 | 0 |  |  | routed netlist | flow |
 | pn_typical (stretch) | max -106 dBc/Hz | -104.6 | -104.6 |  |  | extracted core | pn |
 | tuning_range (stretch) | min 14 % | 14.03 | 14.03 |  |  | extracted core and buffer | tune |
-| upper_modes_damped | max 0 | -4.745 | -4.745 | -4.767 | -5.413 | extracted core and buffer | modes |
+| upper_modes_damped | max 0 | -4.744 | -4.744 | -4.767 | -5.413 | extracted core and buffer | modes |
 | z3_ratio | min 0.35 | 0.4184 | 0.4872 | 0.4184 | 0.5584 | extracted core and buffer | modes |
 | upper_mode_return | min 15, max 35 GHz | 21.18 | 21.4, 24.64 | 21.18, 24.48 | 21.61, 24.3 | extracted core and buffer | upper |
-| vcc_off | min -1, max 10 uA | 1.344 | 1.344 |  |  | extracted core and buffer | power |
-| peak_oxide | max 1.65 V | 1.61 | 1.488, 1.025 | 1.346, 1.088 | 1.61, 0.9453 | extracted core and buffer | vco |
+| vcc_off | min -1, max 10 uA | 1.586 | 1.586 |  |  | extracted core and buffer | power |
+| peak_oxide | max 1.65 V | 1.61 | 1.488, 1.025 | 1.346, 1.088 | 1.61, 0.9454 | extracted core and buffer | vco |
 | peak_oxide_cold_fast | max 1.65 V | 1.632 |  |  | 1.632, 0.9887 | extracted core and buffer | vco |
-| detector_accuracy | max 10 % | 7.593 | 3.385, 5.444 | 1.615, 1.836 | 7.593, 4.504 | extracted core and buffer | top |
-| detector_accuracy_typ | max 10 % | 2.418 | 2.418 |  |  | extracted core and buffer | top |
+| count_start_with_test_en (stretch) | max 1 counts | 2.196 |  | 2.196 |  | extracted core and buffer | top |
+| detector_accuracy | max 10 % | 7.548 | 3.224, 5.467 | 1.77, 1.749 | 7.548, 4.485 | extracted core and buffer | top |
+| detector_accuracy_typ | max 10 % | 2.424 | 2.424 |  |  | extracted core and buffer | top |
 | detector_transfer | max 10 % | 7.914 | 2.748 | 2.438 | 7.914 | extracted buffer | detector_char |
 | detector_transfer_0p6 | max 10 % | 5.758 | 1.166 | 1.144 | 5.758 | extracted buffer | detector_char |
 | detector_dead | max 0.1 V | 0 | 0 | 0 | 0 | extracted core and buffer | detector |
-| divider_vce_large | max 1.5 V | 1.287 | 1.206 | 1.287 | 1.12 | schematic | divider |
-| divider_ratio_large | min 63.9, max 64.1 | 63.99 | 63.99 | 63.99 | 64 | schematic | divider |
+| divider_vce_large | max 1.5 V | 1.278 | 1.206 | 1.278 | 1.108 | schematic | divider |
+| divider_ratio_large | min 63.9, max 64.1 | 63.99 | 64 | 63.99 | 64 | schematic | divider |
 | no_lo_silent | max 0 | 0 | 0 | 0 | 0 | schematic | divider |
 | no_lo_silent_mismatch | max 0 | 0 | 0 to 0 (10 samples) |  |  | schematic | divider |
 | itest_headroom | min 0.2 V | 0.3155 | 0.7418 | 0.3155 | 1.191 | schematic | itest |
 | itest_current | min 95, max 105 uA | 97.09 | 99.58 | 97.09 | 100.3 | schematic | itest |
 | model_coverage_low | max 22.5 GHz | 21.66 | 21.46 | 21.24 | 21.66 | model and extracted core | model |
 | model_coverage_high | min 23.5 GHz | 24.3 | 24.66 | 24.51 | 24.3 | model and extracted core | model |
-| vco_mismatch_swing | min 0.6 V | 0.849 | 0.849 to 0.9464 (20 samples) |  |  | extracted core and buffer | vco |
-| vco_mismatch_f0 (stretch) | max 0.2 GHz | 0.008251 | 0.006256, 0.008251 |  |  | extracted core and buffer | vco |
+| vco_mismatch_swing | min 0.6 V | 0.8537 | 0.8537 to 0.9399 (20 samples) |  |  | extracted core and buffer | vco |
+| vco_mismatch_f0 (stretch) | max 0.2 GHz | 0.008009 | 0.006401, 0.008009 |  |  | extracted core and buffer | vco |
 | core_area | max 1250 um2 | 1150 |  |  |  | drawn layout | crav_core |
 | core_tail | min 2.4, max 3.5 mA | 2.679 | 3.069 | 2.679 | 3.193 | extracted core | core_bias |
 | buffer_area | max 650 um2 | 641.1 |  |  |  | drawn layout | crav_buffer |
@@ -140,27 +135,23 @@ From the values.csv files of the sign-off run of .ci/run at commit cff4091.
 | buffer_drain_n | min 1.8, max 3 mA | 2.123 | 2.384 | 2.123 | 2.6 | extracted buffer | buffer_bias |
 <!-- rows end -->
 
-CI time. The run at cff4091 took 5844 s of wall time and 676 CPU-minutes
-on 8 cores; the one at cc3fc22 took 6820 s and 760.5, and the one at
-049763d 82 minutes and 535, on a machine that ran one ngspice about twice
-as fast (the same top run at tt took about 14 CPU-minutes alone there and
-30 here). CI has 120 minutes, and the budget that a 2-core machine can keep
-is about 220 CPU-minutes, so CI is still outside it. Minutes of each bench
-at cff4091, summed over its run folders (each run is one single-threaded
-ngspice, with eight sharing the machine): top 297 over seven runs, divider
-70 over 29, vco 56 over 28, tune 41, upper 36, startup 15, power 12.5,
-modes 8, detector_char 5, itest 4, detector 3; the pn command about 30 a
-corner (stopped at two), the model command 9.3 of wall time a corner on two
-threads, and the faults 9.4 of wall time. The same figures at cc3fc22 were
-top 270, divider 116, vco 53, model 47, upper 38, tune 37, power 24,
-startup 13, pn 28 a corner and faults 21 of wall time. The rest is held by
-the top bench: seven runs of the whole circuit to DONE at 68 ns, of which
-the counter's reset and START synchronisers take 20 ns before the window
-and its handshake back from the divided clock 16 ns after it, at reltol
-1e-4, which a looser tolerance would trade for a 0.2% shift in frequency
-(doc/failures.rst). Each cut and its saving is in doc/failures.rst. The
-crossings of the corners are in doc/crossings.rst (`make crossings`, with
-every figure met).
+CI time. The run at 8fbbdcb took 2574 s of wall time and 269 CPU-minutes
+on 8 cores, against 5844 s and 676 at cff4091 on another machine, where
+the same divider and vco runs took 2.7 and 2.8 times as long. CI has 120 minutes, and the
+budget that a 2-core machine can keep is about 220 CPU-minutes, so CI is
+still outside it. Minutes of each bench at 8fbbdcb, summed over its run
+folders (each run is one single-threaded ngspice, with eight sharing the
+machine): top 113 over eight runs, pn 31 over three, divider 26 over 29,
+vco 20 over 28, tune 14, upper 13, model 10 (two threads a corner),
+startup 5, ramp 4, power 4, modes 3, detector_char 2, itest 2, flow 1.5
+and detector 1; the faults took 260 s of wall time. The top bench holds
+most of it: eight runs of the whole circuit to DONE at 64 to 68 ns, of
+which the counter's reset and START synchronisers take 20 ns before the
+window and its handshake back from the divided clock 12 to 16 ns after
+it, at reltol 1e-4, which a looser tolerance would trade for a 0.2% shift
+in frequency (doc/failures.rst). Each cut and its saving is in
+doc/failures.rst. The crossings of the corners are in doc/crossings.rst
+(`make crossings`, with every figure met).
 
 ## Running it
 
