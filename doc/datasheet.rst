@@ -236,16 +236,16 @@ run at 8fbbdcb was 0.75 (ff_hot, VTUNE 0.1 V), and at tt and VTUNE 0.6 V
 the error was 0.10.
 
 START must come at least 4 ns (one REF_CLK cycle) after TEST_EN rises. The
-divider starts with TEST_EN. Its first rising output edge came 5.9 to
-9.2 ns after TEST_EN, and the second, which releases the counter's
-divided-clock side from reset, 8.3 to 11.8 ns after, the latest at ss_cold
-and VTUNE 1.1 V (hand-run copies of the top deck with START and TEST_EN
-together, circuit of 1e9011e, three corners and both VTUNE ends). The window opens
-two to three REF_CLK cycles after START. At ss_cold and VTUNE 1.1 V a START
-3 ns after TEST_EN gave 11 for 12.20 (a hand-run copy of the top deck at
-1e9011e), and a START with TEST_EN gave 10 (the stretch row
-count_start_with_test_en, which keeps that misuse in every sign-off run),
-with nothing to mark the code as short.
+divider starts with TEST_EN. Its first rising output edge came 5.9 to 9.2 ns
+after TEST_EN, and the second, which releases the counter's divided-clock
+side from reset, 8.3 to 11.8 ns after, the latest at ss_cold and VTUNE 1.1 V
+(hand-run copies of the top deck with START and TEST_EN together, circuit of
+1e9011e, three corners and both VTUNE ends). The window opens two to three
+REF_CLK cycles after START. At ss_cold and VTUNE 1.1 V a START 3 ns after
+TEST_EN gave 11 for 12.20 (a hand-run copy of the top deck at 1e9011e), and
+a START with TEST_EN gave 10 (the stretch row count_start_with_test_en,
+which keeps that misuse in every sign-off run), with nothing to mark the
+code as short.
 
 A rising START opens a window of 8 x 2^WSEL REF_CLK cycles (WSEL 9 and up
 give 4096). When DONE rises, the MSB of the code is on SDO, and SDO changes
