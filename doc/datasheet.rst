@@ -58,7 +58,10 @@ Every LO figure in this datasheet, the swing here, lo_swing, and the
 detector's transfer and accuracy, is taken into the benches' mixer-input
 model. On each LO side it is a 1 pF coupling capacitor into 1 kOhm in
 parallel with 40 fF to VSS. The buffer's swing depends strongly on this
-load, so a lighter mixer input gives a larger LO than these figures. The tuning range at tt is 14.3%, which meets the 14%
+load. With a lighter input on each side, 50 fF into a 20 fF gate biased
+through 2 kOhm, a hand-run copy of the vco deck at tt and VTUNE 1.1 V gave
+1.46 Vppd at LO_P and LO_N against 0.91 Vppd with the model (circuit of
+233d74e, extracted core and buffer). The tuning range at tt is 14.3%, which meets the 14%
 stretch goal.
 
 Tank and modes
