@@ -1,11 +1,9 @@
 """The detector's measures in benches/top.sp and benches/detector.sp, run on known signals."""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from ngspice_deck import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,18 +16,9 @@ def block(deck, first):
 
 
 def run(tmp_path, sources, control):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     deck = (f"detector measure\n{sources}\n"
             f".control\nset num_threads=1\n{control}.endc\n.end\n")
-    (tmp_path / "measure.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "measure.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
-        assert name not in found, f"{name} printed twice"
-        found[name] = float(value)
-    return found
+    return run_deck(tmp_path, deck)[0]
 
 
 # top bench: a window from 20 to 30 ns

@@ -1,29 +1,21 @@
 """The ITEST source's measures in benches/itest.sp, run on known signals."""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from ngspice_deck import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_64 = 64 / 26e9
 
 
 def run(tmp_path, sources):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     text = (ROOT / "benches" / "itest.sp").read_text()
     start = text.index("* read from 16 ns")
     control = text[start:text.index(".endc", start)]
     deck = (f"itest measure\n{sources}\n.control\nset num_threads=1\n"
             f"tran 10p 24n\n{control}.endc\n.end\n")
-    (tmp_path / "measure.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "measure.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    return {name: float(value) for name, value
-            in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return run_deck(tmp_path, deck)[0]
 
 
 def sources(itest_v=2.0, load_ohm=20e3, period=PERIOD_64, vcc=2.25):

@@ -1,11 +1,10 @@
 """The ramp bench's Vce measure in benches/ramp.sp, run on a stand-in divider of known node voltages."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from ngspice_deck import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 LATCHES = ["m1", "s1", "m2", "s2", "m3", "s3", "m4", "s4", "m5", "s5", "m6", "s6"]
@@ -63,17 +62,7 @@ def stand_in(planted, drop=()):
 
 
 def run(tmp_path, planted, drop=()):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = f"ramp measure\n{stand_in(planted, drop)}\n{control()}\n.end\n"
-    (tmp_path / "ramp.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
-        assert name not in found, f"{name} printed twice"
-        found[name] = float(value)
-    return found, result.stdout + result.stderr
+    return run_deck(tmp_path, f"ramp measure\n{stand_in(planted, drop)}\n{control()}\n.end\n")
 
 
 def test_quiet_divider_reads_half_a_volt(tmp_path):

@@ -1,11 +1,9 @@
 """The gate-oxide measure of benches/vco.sp, run on known waveforms."""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from ngspice_deck import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,18 +17,12 @@ def oxide_block():
 
 def run(tmp_path, levels):
     """levels maps each probed node to (dc, amplitude) of a 10 GHz sine."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     lines = [f"V{index} {node} 0 sin({dc} {amplitude} 10g)"
              for index, (node, (dc, amplitude)) in enumerate(levels.items())]
     lines += [f"R{index} {node} 0 1meg" for index, node in enumerate(levels)]
     deck = ("oxide measure\n" + "\n".join(lines)
             + "\n.control\nset num_threads=1\ntran 1p 0.2n\n" + oxide_block() + ".endc\n.end\n")
-    (tmp_path / "measure.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "measure.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    return {name: float(value) for name, value
-            in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return run_deck(tmp_path, deck)[0]
 
 
 def oscillator(vtune=0.1, tail=0.3, s_p=(1.2, 0.4), s_n=(1.2, -0.4)):
