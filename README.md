@@ -71,6 +71,10 @@ missed, as listed in `signoff/pending`: pn_typical at tt (-104.6 against
 -106 dBc/Hz), and count_start_with_test_en, which keeps the misuse of a
 START raised together with TEST_EN (2.20 counts at ss_cold and VTUNE
 1.1 V).
+A second clean-clone run at 2c23434, which changes only documents and the
+tests' shared ngspice runner, ended in SIGNOFF PASS on all three as well,
+with every row figure in the table below the same, in 3441 s and 361
+CPU-minutes.
 
 The core and the LO buffer are drawn, and each bench that holds them
 simulates their extraction (capacitance only) with the coil leads in the
